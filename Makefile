@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile : views, benches and checks of dormant_rms_monitor
+# ---------------------------------------------------------------------------
+CONFIG  ?= signoff/rms_monitor.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+CORNERS  = tt ss_1v62_m20C ff_1v98_85C
+BENCHES  = acc cin ripple top idd sleep psrr rtl
+
+RTL      = rtl/rms_ctrl.sv rtl/rms_ctrl_cosim.sv
+VVP      = build/rtl/rms_ctrl.vvp
+
+.PHONY: all rtl tables test unit rtl-test signoff lock pending clean $(addprefix bench-,$(BENCHES))
+
+all: rtl
+
+# ---- logic -----------------------------------------------------------------
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# ---- sizing tables ---------------------------------------------------------
+tables:
+	for corner in $(CORNERS); do \
+	  $(PYTHON) design/gmid.py --corner $$corner && $(PYTHON) design/delay.py --corner $$corner || exit 1; \
+	done
+
+# ---- tests -----------------------------------------------------------------
+test: unit rtl-test
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: rtl
+	bash tests/rtl/run_rtl.sh
+
+# ---- sign-off --------------------------------------------------------------
+lock:
+	signoff lock
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# one bench at one corner while designing: make bench-top CORNER=tt
+$(addprefix bench-,$(BENCHES)): bench-%: rtl
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+clean:
+	rm -rf build

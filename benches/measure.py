@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# measure.py : waveform measurements shared by the command benches
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+
+import numpy as np
+
+SOURCE_OHMS = 50.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def peak_volts(dbm):
+    """Peak voltage at a 50 ohm node that takes `dbm` of power."""
+    return math.sqrt(2 * SOURCE_OHMS * 10 ** (dbm / 10) / 1000)
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file, keyed by `names`, with the time as 'time'."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
+    table = {"time": data[:, 0]}
+    table.update({name: data[:, 2 * k + 1] for k, name in enumerate(names)})
+    return table
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def level_at(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:g} s lies outside the run")
+    return float(np.interp(at, time, value))
+
+
+def logic_bit(volts, vdd):
+    """A logic level read from a voltage, which must sit within 30 % of a rail."""
+    if volts < 0.3 * vdd:
+        return 0
+    if volts > 0.7 * vdd:
+        return 1
+    raise MeasureError(f"{volts:.3f} V is no logic level at VDD {vdd:.3f} V")
+
+
+def word_at(table, names, at, vdd):
+    """The unsigned word whose bits, least significant first, are the nodes `names` at time `at`."""
+    return sum(logic_bit(level_at(table["time"], table[name], at), vdd) << k for k, name in enumerate(names))
+
+
+def crossings(time, value, threshold, rising=True):
+    """Times at which the waveform crosses `threshold` in the given direction, interpolated."""
+    above = value > threshold
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    found = []
+    for k in edges:
+        share = (threshold - value[k]) / (value[k + 1] - value[k])
+        found.append(float(time[k] + share * (time[k + 1] - time[k])))
+    return found
+
+
+def first_crossing(time, value, threshold, rising=True, after=0.0):
+    for at in crossings(time, value, threshold, rising):
+        if at >= after:
+            return at
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} after {after:g} s")
+
+
+def dbm_error(read_dbm, true_dbm):
+    return abs(read_dbm - true_dbm)
+
+
+# an unbounded error (a reading at or below zero amplitude) is printed as this bound
+ERROR_BOUND_DB = 99.0
+
+
+def amplitude_error_db(read, true):
+    """dB error of an amplitude reading; a reading at or below zero is the bound."""
+    if true <= 0:
+        raise MeasureError(f"true amplitude {true:g} must be positive")
+    if read <= 0:
+        return ERROR_BOUND_DB
+    return min(abs(20 * math.log10(read / true)), ERROR_BOUND_DB)

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# sleep.py : powered-down supply current with the logic's leakage
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+
+from rig import ROOT, each, monitor
+from spicerun import Conditions, SimulationError
+from measure import MeasureError, window_mean
+
+STOP = 300e-9
+WINDOW = (150e-9, 300e-9)
+
+
+def logic_leakage_ua():
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "logic_leakage.py")], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if line.startswith("logic_leakage_ua = "):
+            return float(line.split("=")[1])
+    raise SimulationError(f"logic leakage: {done.stderr.strip() or 'no figure'}")
+
+
+def main():
+    conditions = Conditions()
+
+    def idle(case):
+        name, dbm = case
+        table = monitor(conditions, name, dbm, STOP, tm_at=None, clocked=False)
+        return -window_mean(table["time"], table["isup"], *WINDOW) * 1e6
+
+    analog = each(idle, [("rf_off", None), ("rf_0dbm", 0)])
+    logic = logic_leakage_ua()
+    print(f"* analog {analog[0]:.4f} uA with RF off, {analog[1]:.4f} uA at 0 dBm (schematic, transient)")
+    print(f"* logic {logic:.4f} uA (library leakage, ff_100C_1v95)")
+    print(f"analog_ua = {max(analog):.4f}")
+    print(f"logic_ua = {logic:.4f}")
+    print(f"i_ua = {max(analog) + logic:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(f"sleep: {error}", file=sys.stderr)
+        sys.exit(1)
