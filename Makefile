@@ -7,19 +7,19 @@ PYTHON  ?= python3
 CORNERS  = tt ss_1v62_m20C ff_1v98_85C
 BENCHES  = acc cin ripple top idd sleep psrr rtl
 
-RTL      = rtl/rms_ctrl.sv rtl/rms_ctrl_cosim.sv
-VVP      = build/rtl/rms_ctrl.vvp
+GATES    = build/rtl/rms_ctrl_gates.sp
 
 .PHONY: all rtl tables test unit rtl-test signoff lock pending clean $(addprefix bench-,$(BENCHES))
 
 all: rtl
 
 # ---- logic -----------------------------------------------------------------
-rtl: $(VVP)
+# the logic runs in ngspice as XSPICE gates mapped from the RTL by Yosys
+rtl: $(GATES)
 
-$(VVP): $(RTL)
+$(GATES): rtl/rms_ctrl.sv flow/xspice_logic.py
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	$(PYTHON) flow/xspice_logic.py -o $@
 
 # ---- sizing tables ---------------------------------------------------------
 tables:

@@ -26,11 +26,11 @@ xtmux det vin atest 0 0 vdd 0 tmux
 set num_threads=1
 ac lin 1 2.4e9 2.4e9
 let c_on = imag(i(vam)/v(rfin))/(2*pi*2.4e9)*1e15
+echo "c_ff = $&c_on"
 alterparam pdlevel = 0
 reset
 ac lin 1 2.4e9 2.4e9
 let c_off = imag(i(vam)/v(rfin))/(2*pi*2.4e9)*1e15
-echo "c_ff = $&c_on"
 echo "c_ff = $&c_off"
 .endc
 .end

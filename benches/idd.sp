@@ -43,7 +43,7 @@ clv valid 0 50f
 .control
 set num_threads=1
 save i(vsup)
-tran 0.5n 3.2u 0 20p
+tran 0.5n 3.2u 0 40p
 meas tran isup avg i(vsup) from=2.0u to=3.2u
 let i_ma = -isup*1e3 + 0.035
 echo "i_ma = $&i_ma"

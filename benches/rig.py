@@ -15,7 +15,7 @@ RF_HZ = 2.4e9
 TM_AT = 50e-9
 WAKE_CLOCKS = 189
 CONVERSION_CLOCKS = 138
-RF_MAX_STEP = 20e-12
+RF_MAX_STEP = 40e-12
 CODE_NODES = [f"code{k}" for k in range(7)]
 SAVED = CODE_NODES + ["valid", "tm", "xdut.cmp", "xdut.rrst", "xdut.det", "xdut.vin", "xdut.ramp"]
 
@@ -98,6 +98,7 @@ def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=Non
         "save " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
         f"tran 0.5n {stop:g} 0 {max_step:g}",
         "wrdata wave.txt " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
+        "rusage all",
         ".endc",
     ]
     folder, _ = run(conditions, name, "\n".join(lines))
@@ -109,7 +110,7 @@ def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=Non
 def _child_cpu(folder):
     """ngspice's own CPU seconds, as its log reports them."""
     text = (folder / "run.log").read_text()
-    found = re.findall(r"(?m)Total analysis time \(seconds\) = ([0-9.]+)", text)
+    found = re.findall(r"(?m)^Total (?:analysis )?time \(seconds\) = ([0-9.]+)", text)
     return float(found[-1]) if found else float("nan")
 
 

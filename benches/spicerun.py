@@ -12,7 +12,7 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.r
 ERROR = re.compile(r"(?im)^(error|.*\berror:|.*singular matrix|.*timestep too small|.*could not find|.*unknown subckt)")
 
 # parallel ngspice runs inside one bench, one thread each
-WORKERS = int(os.environ.get("RMS_WORKERS", "4"))
+WORKERS = int(os.environ.get("RMS_WORKERS", "2"))
 
 
 class SimulationError(RuntimeError):

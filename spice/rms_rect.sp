@@ -20,8 +20,8 @@ xmsw  w    pdb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * class-AB bias
 * ---------------------------------------------------------------------------
 * Vtn + Vtp replica of the common-gate pair at full size, so Ib follows the
-* 2.5 uA replica current. R on vgp places X near 0.9 V at tt.
-xmpr vgn iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 3 uA replica current. R on vgp places X near 0.9 V at tt.
+xmpr vgn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 xnr  vgn vgn xr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpr  vgp vgp xr vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrgp vgp vss vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -29,9 +29,9 @@ xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * cascode gates
-xmpb gnr  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmpb gnr  iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xncr gnr  gnr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpc vcnr iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmpc vcnr iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xncn vcnr vcnr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnpc vcpr gnr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpcd vcpr vcpr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

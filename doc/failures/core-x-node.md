@@ -20,3 +20,17 @@ This fix is not complete. X still carries about 20 fF from rms_vi (mostly the dr
 the 20 um output cascode, which must carry 300 uA plus the peaks) and about 8 fF from the
 rectifier. The core error at tt is 2.5 dB at -24 dBm against the specification's 0.33 dB
 allocation, so the capacitance at X remains the binding limit.
+
+The third cut drops the output mirror. M1 (nfet_01v8_lvt, 4.5 um) drives X through its own
+4 um lvt cascode, and a cascoded PMOS source (32 x 1.5 um at L 0.5, 12 um cascode) supplies its
+285 uA of DC. The tail and the PMOS source are both copies of the same 10 uA units with matched
+drain voltages, so the residual DC into X is about 1 uA at tt, 6 uA at ss and 4 uA at ff. By AC at
+tt, X carries 14.3 fF and 90 uS at 2.4 GHz from rms_vi and 8.6 fF from the rectifier, and the
+signal current into a held X is 1.26 mS times the RF peak (about 250 uA at -4 dBm). The core
+draws 415 uA at -4 dBm.
+
+The error at -24 dBm fell to 2.0 dB at tt but is still outside the allocation. It is 3.2 dB at
+ss_1v62_m20C, where k falls to 0.75 V/V, and 2.0 dB at ff_1v98_85C. The 12 um PMOS cascode,
+which has to carry the full DC, and the conductance it shows through its heavily loaded source
+node are now the largest shunt terms at X. A narrower cascode needs a matching replica below
+the 0.42 um minimum width, and a mismatched replica left 22 uA of DC at X, which was worse.
