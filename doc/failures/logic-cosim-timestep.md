@@ -27,3 +27,7 @@ the stop, the comparator node decayed towards 0 V by a factor of three per step 
 subnormal floating-point range (about 3e-310 V), but a fall 3 ns later did not move the stop, so
 that decay does not explain it. The node named by ngspice varied between runs (`vdd#branch`,
 `vcmp#branch`, `vtm#branch`). The cause is still open.
+
+The native gates are kept for their cost. The logic alone at a 20 ps step took about 36 s of CPU per
+simulated microsecond under d_cosim and about 9 s with the native gates. The whole-monitor benches
+run at a 40 ps maximum step, and none of them has stopped on this failure so far.
