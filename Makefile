@@ -6,10 +6,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 CORNERS  = tt ss_1v62_m20C ff_1v98_85C
 BENCHES  = acc cin ripple top idd sleep psrr rtl
+BLOCKS   = core_det conv_ramp conv_comp conv_ramp_comp conv_tmux
 
 GATES    = build/rtl/rms_ctrl_gates.sp
 
-.PHONY: all rtl tables test unit rtl-test signoff lock pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl tables test unit rtl-test signoff lock pending clean $(addprefix bench-,$(BENCHES)) $(addprefix block-,$(BLOCKS))
 
 all: rtl
 
@@ -49,6 +50,12 @@ pending:
 # one bench at one corner while designing: make bench-top CORNER=tt
 $(addprefix bench-,$(BENCHES)): bench-%: rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# block benches at tt, outside the sign-off: make block-conv_ramp
+$(addprefix block-,$(BLOCKS)): block-%:
+	mkdir -p build/blocks
+	cd benches && ngspice -b -o ../build/blocks/$*.log $*.sp
+	@grep " = " build/blocks/$*.log | tail -40
 
 clean:
 	rm -rf build

@@ -2,12 +2,9 @@
 # ---------------------------------------------------------------------------
 # acc.py : reading error over the power range, forced input
 # ---------------------------------------------------------------------------
-import math
-import sys
-
 from rig import cal, core_det, each, forced_codes, reading_error_db
-from spicerun import Conditions, SimulationError
-from measure import MeasureError, amplitude_error_db, peak_volts
+from spicerun import Conditions, bench_main
+from measure import amplitude_error_db, peak_volts
 
 POWERS = list(range(-24, -3, 2))
 WIDE = POWERS + [-2, 0]
@@ -41,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"acc: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("acc", main)

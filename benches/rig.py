@@ -4,8 +4,8 @@
 import re
 import sys
 
-from measure import ERROR_BOUND_DB, MeasureError, first_crossing, peak_volts, read_table, word_at
-from spicerun import ROOT, Conditions, SimulationError, each, measures, run
+from measure import ERROR_BOUND_DB, first_crossing, peak_volts, read_table, word_at
+from spicerun import ROOT, each, measures, run  # noqa: F401 (each serves the benches)
 
 sys.path.insert(0, str(ROOT))
 import cal  # noqa: E402

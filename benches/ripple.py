@@ -3,11 +3,10 @@
 # ripple.py : code movement under a square supply ripple
 # ---------------------------------------------------------------------------
 import math
-import sys
 
 from rig import CLOCK, TM_AT, WAKE_CLOCKS, conversion_codes, each, monitor
-from spicerun import Conditions, SimulationError
-from measure import MeasureError, first_crossing
+from spicerun import Conditions, bench_main
+from measure import first_crossing
 
 PERIOD = 1e-6
 EDGE_LEAD = 3e-9
@@ -49,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("ripple", main)

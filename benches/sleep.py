@@ -6,8 +6,8 @@ import subprocess
 import sys
 
 from rig import ROOT, each, monitor
-from spicerun import Conditions, SimulationError
-from measure import MeasureError, window_mean
+from spicerun import Conditions, SimulationError, bench_main
+from measure import window_mean
 
 STOP = 300e-9
 WINDOW = (150e-9, 300e-9)
@@ -39,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"sleep: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("sleep", main)

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -100,3 +101,13 @@ def each(function, items):
     """function(item) for every item, WORKERS at a time, in the items' order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(function, items))
+
+
+def bench_main(name, main):
+    """Run a command bench; a failed simulation or measurement exits non-zero with its reason."""
+    from measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,12 +3,11 @@
 # top.py : whole monitor from TM, calibrated by its own forced input
 # ---------------------------------------------------------------------------
 import concurrent.futures
-import sys
 
 from rig import (CLOCK, CONVERSION_CLOCKS, TM_AT, WAKE_CLOCKS, cal, conversion_codes, core_det,
                  forced_codes, monitor, reading_error_db)
-from spicerun import Conditions, SimulationError
-from measure import MeasureError, crossings, first_crossing
+from spicerun import Conditions, bench_main
+from measure import crossings, first_crossing
 
 CALIBRATION = (-20, -4)
 CODES = 2
@@ -55,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"top: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("top", main)
