@@ -2,8 +2,8 @@
 # ---------------------------------------------------------------------------
 # acc.py : reading error over the power range, forced input
 # ---------------------------------------------------------------------------
-from rig import cal, core_det, each, forced_codes, reading_error_db
-from spicerun import Conditions, bench_main
+from rig import cal, core_det, forced_codes, reading_error_db
+from spicerun import Conditions, bench_main, each
 from measure import amplitude_error_db, peak_volts
 
 POWERS = list(range(-24, -3, 2))

@@ -5,7 +5,7 @@ import re
 import sys
 
 from measure import ERROR_BOUND_DB, first_crossing, peak_volts, read_table, word_at
-from spicerun import ROOT, each, measures, run  # noqa: F401 (each serves the benches)
+from spicerun import ROOT, measures, run
 
 sys.path.insert(0, str(ROOT))
 import cal  # noqa: E402

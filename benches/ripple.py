@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 import math
 
-from rig import CLOCK, TM_AT, WAKE_CLOCKS, conversion_codes, each, monitor
-from spicerun import Conditions, bench_main
+from rig import CLOCK, TM_AT, WAKE_CLOCKS, conversion_codes, monitor
+from spicerun import Conditions, bench_main, each
 from measure import first_crossing
 
 PERIOD = 1e-6

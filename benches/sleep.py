@@ -5,8 +5,8 @@
 import subprocess
 import sys
 
-from rig import ROOT, each, monitor
-from spicerun import Conditions, SimulationError, bench_main
+from rig import monitor
+from spicerun import ROOT, Conditions, SimulationError, bench_main, each
 from measure import window_mean
 
 STOP = 300e-9

@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from measure import MeasureError
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 ERROR = re.compile(r"(?im)^(error|.*\berror:|.*singular matrix|.*timestep too small|.*could not find|.*unknown subckt)")
@@ -105,7 +107,6 @@ def each(function, items):
 
 def bench_main(name, main):
     """Run a command bench; a failed simulation or measurement exits non-zero with its reason."""
-    from measure import MeasureError
     try:
         main()
     except (SimulationError, MeasureError, ValueError) as error:
