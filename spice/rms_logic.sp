@@ -10,9 +10,15 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VALID VDD VSS params: vdd=1.8
 
 * ---------------------------------------------------------------------------
-* Input bridges
+* Input cells and bridges
 * ---------------------------------------------------------------------------
-ain [CLK TM OBS FORCE CMP] [clk_d tm_d obs_d force_d cmp_d] logic_in
+* Every input enters through a kit hd cell, so the bridge sees a real edge
+xin_clk   CLK   VSS VSS VDD VDD clk_a   sky130_fd_sc_hd__buf_2
+xin_tm    TM    VSS VSS VDD VDD tm_a    sky130_fd_sc_hd__buf_1
+xin_obs   OBS   VSS VSS VDD VDD obs_a   sky130_fd_sc_hd__buf_1
+xin_force FORCE VSS VSS VDD VDD force_a sky130_fd_sc_hd__buf_1
+xin_cmp   CMP   VSS VSS VDD VDD cmp_a   sky130_fd_sc_hd__buf_1
+ain [clk_a tm_a obs_a force_a cmp_a] [clk_d tm_d obs_d force_d cmp_d] logic_in
 
 * ---------------------------------------------------------------------------
 * Logic

@@ -4,6 +4,7 @@
 import copy
 import json
 import shutil
+import subprocess
 
 import pytest
 
@@ -195,3 +196,40 @@ def test_yosys_failure_is_reported(tmp_path):
         xspice_logic.run_yosys(source, "rms_ctrl")
     with pytest.raises(ConversionError, match="missing RTL"):
         xspice_logic.run_yosys(tmp_path / "absent.sv", "rms_ctrl")
+
+
+# ---------------------------------------------------------------------------
+# Verilog twin
+# ---------------------------------------------------------------------------
+def verilog(design=TINY):
+    return xspice_logic.convert_verilog(design, top="tiny", subckt="tiny_gates", source="tiny.sv")
+
+
+def test_verilog_known_answer():
+    lines = [line.strip() for line in verilog().splitlines()]
+    assert "module tiny (" in lines
+    assert "output logic [1:0] q" in lines
+    assert "assign n_y = ~n_a;" in lines
+    assert "assign n_z = ~(n_b | n_y);" in lines
+    assert "tiny_gates_dff u3 (.d(n_z), .clk(n_clk), .set(1'b0), .reset(~n_rst_n), .q(n_q0));" in lines
+    assert "tiny_gates_dff u4 (.d(n_toggle), .clk(n_clk), .set(~n_rst_n), .reset(1'b0), .q(n_q1));" in lines
+    assert "assign q[1] = n_q1;" in lines
+
+
+def test_verilog_follows_set_and_reset():
+    design = copy.deepcopy(TINY)
+    design["modules"]["tiny"]["cells"]["$preset"] = {
+        "type": "$_DFFSR_NPN_", "connections": {"C": [4], "D": [10], "S": [3], "R": [5], "Q": [9]}}
+    lines = [line.strip() for line in verilog(design).splitlines()]
+    assert "tiny_gates_dff u4 (.d(n_toggle), .clk(~n_clk), .set(n_b), .reset(~n_rst_n), .q(n_q1));" in lines
+
+
+def test_verilog_of_rms_ctrl_compiles(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("yosys"):
+        pytest.fail("iverilog and yosys are needed")
+    design = xspice_logic.run_yosys(xspice_logic.ROOT / xspice_logic.SOURCE, xspice_logic.TOP)
+    source = tmp_path / "mapped.v"
+    source.write_text(xspice_logic.convert_verilog(design))
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "m.vvp"), str(source)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
