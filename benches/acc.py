@@ -2,37 +2,51 @@
 # ---------------------------------------------------------------------------
 # acc.py : reading error over the power range, forced input
 # ---------------------------------------------------------------------------
-from rig import cal, core_det, forced_codes, reading_error_db
+from rig import CALIBRATION, ERROR_BOUND_DB, cal, core_det, forced_codes, law_from_codes, reading_error_db
 from spicerun import Conditions, bench_main, each
-from measure import amplitude_error_db, peak_volts
 
 POWERS = list(range(-24, -3, 2))
 WIDE = POWERS + [-2, 0]
-CALIBRATION = (-20, -4)
+LEVELS = [None] + WIDE
 
 
 def core_error_db(dets):
-    """The core's own error: DET against a two-point line in amplitude, before quantisation."""
-    (p1, p2) = CALIBRATION
-    a1, a2 = peak_volts(p1), peak_volts(p2)
-    slope = (dets[p2] - dets[p1]) / (a2 - a1)
-    offset = dets[p1] - slope * a1
-    worst = 0.0
-    for power in POWERS:
-        read = (dets[power] - offset) / slope
-        worst = max(worst, amplitude_error_db(read, peak_volts(power)))
-    return worst
+    """The core's own error: DET read through the three-reading law, before quantisation."""
+    zero, low, high = CALIBRATION
+    law = cal.solve_law(dets[zero], [(low, dets[low]), (high, dets[high])])
+    return max(min(abs(law.read_dbm(dets[power]) - power), ERROR_BOUND_DB) for power in POWERS)
+
+
+def pedestal_mv(dets, codes):
+    """Pedestal seen by the converter: the no-RF code's fine value in millivolts of the ramp.
+    The step comes from the forced -20 and -4 dBm levels, so the comparator's offset stays in."""
+    _, low, high = CALIBRATION
+    step = (dets[high] - dets[low]) / (cal.decode(codes[high]) - cal.decode(codes[low]))
+    return cal.decode(codes[None]) * step * 1e3
+
+
+def label(power):
+    return "no RF" if power is None else f"{power:+d} dBm"
 
 
 def main():
     conditions = Conditions()
-    dets = dict(zip(WIDE, [row["det_mean"] for row in each(lambda p: core_det(conditions, p), WIDE)]))
-    codes = dict(zip(WIDE, forced_codes(conditions, "forced", [dets[p] for p in WIDE])))
-    line = cal.fit([(p, codes[p]) for p in CALIBRATION])
-    errors = {p: reading_error_db(codes[p], p, line) for p in WIDE}
+    dets = dict(zip(LEVELS, [row["det_mean"] for row in each(lambda p: core_det(conditions, p), LEVELS)]))
+
+    # two forced runs of seven conversions each, side by side
+    halves = list(enumerate([LEVELS[:7], LEVELS[7:]]))
+    found = each(lambda half: forced_codes(conditions, f"forced{half[0]}", [dets[p] for p in half[1]]), halves)
+    codes = dict(zip(LEVELS, found[0] + found[1]))
+    for power in LEVELS:
+        print(f"* {label(power)}: DET {dets[power]:.5f} V, code {codes[power]}")
+
+    law = law_from_codes(codes)
+    errors = {p: reading_error_db(codes[p], p, law) for p in WIDE}
+    print(f"* law x0 {law.x0:.2f}, b {law.b:.2f} per V, c {law.c * 1e3:.3f} mV")
     for power in WIDE:
-        print(f"* {power:+d} dBm: DET {dets[power]:.5f} V, code {codes[power]}, error {errors[power]:.3f} dB")
+        print(f"* {label(power)}: error {errors[power]:.3f} dB")
     print(f"core_err_db = {core_error_db(dets):.4f}")
+    print(f"pedestal_mv = {pedestal_mv(dets, codes):.3f}")
     print(f"err_db = {max(errors[p] for p in POWERS):.4f}")
     print(f"err_wide_db = {max(errors.values()):.4f}")
 

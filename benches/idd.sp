@@ -5,9 +5,10 @@
 .include soc_ibias.sp
 .include ../spice/rms_monitor.sp
 
-* The logic core adds a 35 uA allowance from the library at 32 MHz; the
-* interface cells are simulated.
+* The logic core's own switching current is a named allowance of 35 uA at
+* 32 MHz. Its interface cells and the XSPICE gates' loads are simulated.
 .param clock = 31.25n
+.option klu bypass=1
 
 * ---- supplies and bias ------------------------------------------------------
 vsup vdd  0 {vdd}
@@ -42,10 +43,20 @@ clv valid 0 50f
 
 .control
 set num_threads=1
-save i(vsup)
-tran 0.5n 3.2u 0 40p
-meas tran isup avg i(vsup) from=2.0u to=3.2u
-let i_ma = -isup*1e3 + 0.035
+save i(vsup) v(xdut.rrst) v(vdd)
+tran 0.5n 6u 0 40p
+
+* one whole conversion, from its first reset clock to the next reset
+let half = v(vdd)[1]/2
+meas tran tcount when v(xdut.rrst)=$&half fall=1
+let tstart = tcount - 8*31.25n
+let tend = tcount + 130*31.25n
+meas tran isup avg i(vsup) from=$&tstart to=$&tend
+let analog_ma = -isup*1e3
+let logic_allowance_ma = 0.035
+let i_ma = analog_ma + logic_allowance_ma
+echo "analog_ma = $&analog_ma"
+echo "logic_allowance_ma = $&logic_allowance_ma"
 echo "i_ma = $&i_ma"
 .endc
 .end

@@ -96,3 +96,51 @@ def amplitude_error_db(read, true):
     if read <= 0:
         return ERROR_BOUND_DB
     return min(abs(20 * math.log10(read / true)), ERROR_BOUND_DB)
+
+
+def rising_edges_between(time, value, threshold, start, stop):
+    """Number of rising crossings of `threshold` in (start, stop]."""
+    if not stop > start:
+        raise MeasureError(f"edge window {start:g} to {stop:g} s is empty")
+    return sum(1 for at in crossings(time, value, threshold) if start < at <= stop)
+
+
+def ramp_step(time, ramp, start, clock, first=8, last=40):
+    """Ramp rise per clock between `first` and `last` clocks after `start`; must be positive."""
+    step = (level_at(time, ramp, start + last * clock) - level_at(time, ramp, start + first * clock)) / (last - first)
+    if step <= 0:
+        raise MeasureError(f"the ramp does not rise after {start:g} s ({step:g} V per clock)")
+    return step
+
+
+def reset_residual_u(time, ramp, rrst, vdd, clock, lead=1e-9):
+    """Ramp level at the end of the second reset against the first, in steps of the first segment.
+
+    Each level is read `lead` before RRST falls, and the step is the first conversion's own.
+    """
+    falls = crossings(time, rrst, vdd / 2, rising=False)
+    if len(falls) < 2:
+        raise MeasureError(f"the run holds {len(falls)} ends of reset, two are needed")
+    first, second = (level_at(time, ramp, at - lead) for at in falls[:2])
+    return abs(second - first) / ramp_step(time, ramp, falls[0], clock)
+
+
+def clock_average(time, value, period, start, stop):
+    """(times, means) of a waveform averaged over each whole period from `start` to `stop`."""
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1 or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"no whole period of {period:g} s between {start:g} and {stop:g} s in the run")
+    edges = start + period * np.arange(count + 1)
+    means = [window_mean(time, value, a, b) for a, b in zip(edges[:-1], edges[1:])]
+    return edges[1:], np.array(means)
+
+
+def settled_after(times, means, final, band):
+    """End of the last averaged period outside `band` (a fraction) of `final`, or the first period's
+    start when none is. A final value of zero never counts as settled."""
+    if final == 0 or not len(times):
+        raise MeasureError("no final current to settle to")
+    outside = np.abs(np.asarray(means) - final) > band * abs(final)
+    if not outside.any():
+        return float(times[0] - (times[1] - times[0])) if len(times) > 1 else float(times[0])
+    return float(times[np.nonzero(outside)[0][-1]])

@@ -5,7 +5,7 @@ import re
 import sys
 
 from measure import ERROR_BOUND_DB, first_crossing, peak_volts, read_table, word_at
-from spicerun import ROOT, measures, run
+from spicerun import ROOT, each, measures, run
 
 sys.path.insert(0, str(ROOT))
 import cal  # noqa: E402
@@ -16,8 +16,12 @@ TM_AT = 50e-9
 WAKE_CLOCKS = 189
 CONVERSION_CLOCKS = 138
 RF_MAX_STEP = 40e-12
+NO_RF_MAX_STEP = 1e-9
+# Every run skips the evaluation of latent devices (bypass), which saves a quarter of the CPU
+# and moves DET by under 0.2 %; the calibration runs share it.
 CODE_NODES = [f"code{k}" for k in range(7)]
-SAVED = CODE_NODES + ["valid", "tm", "xdut.cmp", "xdut.rrst", "xdut.det", "xdut.vin", "xdut.ramp"]
+SAVED = CODE_NODES + ["valid", "tm", "clk", "xdut.cmp", "xdut.rrst", "xdut.det", "xdut.vin", "xdut.ramp"]
+CALIBRATION = (None, -20, -4)
 
 
 def rf_source(dbm):
@@ -45,6 +49,7 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
         "xcore rfin det iref_core vdd vdd 0 rms_core",
         "xtmux det vin atest 0 0 vdd 0 tmux",
         "ratest atest 0 1g",
+        ".option klu bypass=1",
         ".control",
         "save v(det) v(vr0)",
         f"tran 10p {stop:g} 0 {RF_MAX_STEP:g}",
@@ -52,7 +57,8 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
         f"meas tran vr0_mean avg v(vr0) from={settle:g} to={stop:g}",
         ".endc",
     ])
-    _, text = run(conditions, f"core_{dbm:+g}dBm".replace("+", "p").replace("-", "m"), body)
+    label = "norf" if dbm is None else f"{dbm:+g}dBm".replace("+", "p").replace("-", "m")
+    _, text = run(conditions, f"core_{label}", body)
     return measures(text, ["det_mean", "vr0_mean"])
 
 
@@ -91,9 +97,9 @@ def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=Non
         lines += ["catest atest 0 2p", "ratest atest 0 1g"]
     lines += [f"cload{k} code{k} 0 50f" for k in range(7)] + ["cloadv valid 0 50f"]
     lines += ["xdut vdd 0 rfin ibias clk tm obs force atest " + " ".join(CODE_NODES) + " valid rms_monitor"]
-    max_step = RF_MAX_STEP if (dbm is not None and rf_step) else 0.5e-9
+    max_step = RF_MAX_STEP if (dbm is not None and rf_step) else NO_RF_MAX_STEP
     lines += [
-        ".option interp",
+        ".option interp klu bypass=1",
         ".control",
         "save " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
         f"tran 0.5n {stop:g} 0 {max_step:g}",
@@ -128,8 +134,9 @@ def conversion_codes(conditions, table, count):
     return t_tm, times, codes
 
 
-def forced_codes(conditions, name, levels):
-    """Codes that the converter gives for ATEST forced to each level in turn, one conversion each."""
+def forced_run(conditions, name, levels):
+    """The whole monitor with no RF and ATEST forced to each level in turn, one conversion each.
+    Returns the run's table and the codes."""
     first_reset = TM_AT + (2 + 48) * CLOCK
     points = [(0.0, levels[0])]
     for n, level in enumerate(levels[1:], start=1):
@@ -137,10 +144,26 @@ def forced_codes(conditions, name, levels):
         points += [(at, levels[n - 1]), (at + 1e-9, level)]
     stop = TM_AT + (WAKE_CLOCKS + 1 + (len(levels) - 1) * CONVERSION_CLOCKS) * CLOCK + 20e-9
     table = monitor(conditions, name, dbm=None, stop=stop, force=points)
-    return conversion_codes(conditions, table, len(levels))[2]
+    return table, conversion_codes(conditions, table, len(levels))[2]
+
+
+def forced_codes(conditions, name, levels):
+    """Codes that the converter gives for ATEST forced to each level in turn, one conversion each."""
+    return forced_run(conditions, name, levels)[1]
+
+
+def calibration_dets(conditions, powers=CALIBRATION):
+    """Settled DET of the core with no RF (None) and at each calibration power."""
+    return dict(zip(powers, (row["det_mean"] for row in each(lambda p: core_det(conditions, p), powers))))
+
+
+def law_from_codes(codes):
+    """The three-reading law from the codes of DET forced with no RF and at -20 and -4 dBm."""
+    zero, low, high = (codes[power] for power in CALIBRATION)
+    return cal.calibrate(zero, [(CALIBRATION[1], low), (CALIBRATION[2], high)])
 
 
 
-def reading_error_db(code, power, line):
-    """dB error of one code read through the calibration line; below range counts as the bound."""
-    return min(cal.errors([(power, code)], line), ERROR_BOUND_DB)
+def reading_error_db(code, power, law):
+    """dB error of one code read through the calibration law; below range counts as the bound."""
+    return min(cal.errors([(power, code)], law), ERROR_BOUND_DB)

@@ -6,11 +6,12 @@ import math
 
 from rig import CLOCK, TM_AT, WAKE_CLOCKS, conversion_codes, monitor
 from spicerun import Conditions, bench_main, each
-from measure import first_crossing
+from measure import MeasureError, first_crossing, rising_edges_between
 
 PERIOD = 1e-6
 EDGE_LEAD = 3e-9
 POWER = -14
+AFTER_TRIP_CLOCKS = 6
 
 
 def ripple_cases(t_trip):
@@ -25,26 +26,43 @@ def ripple_cases(t_trip):
     ]
 
 
+def trip_count(table, vdd):
+    """Clock edges from the end of the first reset to the first rising edge of CMP after it.
+
+    The code is this count less a fixed latency, so two runs' counts differ as their codes do.
+    A run whose CMP is already high at the end of the reset counts 0, as the logic's underflow."""
+    time = table["time"]
+    counting = first_crossing(time, table["xdut.rrst"], vdd / 2, rising=False, after=TM_AT)
+    if table["xdut.cmp"][time <= counting][-1] > vdd / 2:
+        return 0
+    trip = first_crossing(time, table["xdut.cmp"], vdd / 2, after=counting)
+    return rising_edges_between(time, table["clk"], vdd / 2, counting, trip)
+
+
 def main():
     conditions = Conditions()
-    stop = TM_AT + (WAKE_CLOCKS + 2) * CLOCK
-    clean = monitor(conditions, "clean", POWER, stop)
+    vdd = conditions.vdd
+    clean = monitor(conditions, "clean", POWER, TM_AT + (WAKE_CLOCKS + 2) * CLOCK)
     _, _, (code_clean,) = conversion_codes(conditions, clean, 1)
-    t_trip = first_crossing(clean["time"], clean["xdut.cmp"], conditions.vdd / 2, after=TM_AT + 58 * CLOCK)
+    count_clean = trip_count(clean, vdd)
+    t_trip = first_crossing(clean["time"], clean["xdut.cmp"], vdd / 2, after=TM_AT + 58 * CLOCK)
+    stop = t_trip + AFTER_TRIP_CLOCKS * CLOCK
 
     def rippled(case):
         name, delay = case
-        delay = delay % PERIOD
-        table = monitor(conditions, name, POWER, stop, ripple=(PERIOD, delay))
-        return name, conversion_codes(conditions, table, 1)[2][0]
+        table = monitor(conditions, name, POWER, stop, ripple=(PERIOD, delay % PERIOD))
+        try:
+            return name, abs(trip_count(table, vdd) - count_clean)
+        except MeasureError:
+            # no trip before the run stops: the code moved by more than the clocks left
+            print(f"* {name}: no trip within {AFTER_TRIP_CLOCKS} clocks of the clean trip, a lower bound")
+            return name, AFTER_TRIP_CLOCKS
 
-    moves = []
-    print(f"* clean code {code_clean}, trip at {t_trip * 1e9:.2f} ns")
-    for name, code in each(rippled, ripple_cases(t_trip)):
-        moves.append(abs(code - code_clean))
-        print(f"* {name}: code {code}")
-        print(f"dcode_{name} = {abs(code - code_clean)}")
-    print(f"dcode_lsb = {max(moves)}")
+    print(f"* clean code {code_clean}, trip at {t_trip * 1e9:.2f} ns after {count_clean} clock edges")
+    moves = each(rippled, ripple_cases(t_trip))
+    for name, move in moves:
+        print(f"dcode_{name} = {move}")
+    print(f"dcode_lsb = {max(move for _, move in moves)}")
 
 
 if __name__ == "__main__":

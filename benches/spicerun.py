@@ -61,6 +61,26 @@ def flattened(path, seen=()):
     return "\n".join(lines)
 
 
+def subcircuits(netlist_text):
+    """{cell: [(instance, nets, model)]} of every subcircuit in a netlist, continuation lines joined."""
+    cells, name = {}, None
+    for line in netlist_text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif head == ".ends":
+            name = None
+        elif name and head.startswith("x"):
+            plain = [word.lower() for word in words[1:] if "=" not in word]
+            if plain:
+                cells[name].append((head, plain[:-1], plain[-1]))
+    return cells
+
+
 def preamble(conditions, title):
     """Title, models and corner, the signed-off cells, then the levels above them."""
     return "\n".join([

@@ -4,20 +4,24 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 
-from rig import (CLOCK, CONVERSION_CLOCKS, TM_AT, WAKE_CLOCKS, cal, conversion_codes, core_det,
-                 forced_codes, monitor, reading_error_db)
+from rig import (CALIBRATION, CLOCK, CONVERSION_CLOCKS, TM_AT, WAKE_CLOCKS, calibration_dets,
+                 conversion_codes, forced_run, law_from_codes, monitor, reading_error_db)
 from spicerun import Conditions, bench_main
-from measure import crossings, first_crossing
+from measure import crossings, first_crossing, reset_residual_u
 
-CALIBRATION = (-20, -4)
-CODES = 2
 LIMIT_DB = 1.0
 
 
 def calibrate(conditions):
-    dets = [core_det(conditions, power)["det_mean"] for power in CALIBRATION]
-    codes = forced_codes(conditions, "forced", dets)
-    return cal.fit(list(zip(CALIBRATION, codes))), codes
+    """Forced conversions of the core's own DET: -4 dBm twice, then no RF and -20 dBm.
+
+    The first two show the second conversion (repeat, comparator recovery from a full
+    ramp, reset residual), and the last three calibrate."""
+    dets = calibration_dets(conditions)
+    zero, low, high = CALIBRATION
+    table, codes = forced_run(conditions, "forced", [dets[high], dets[high], dets[zero], dets[low]])
+    law = law_from_codes({high: codes[0], zero: codes[2], low: codes[3]})
+    return law, codes, table
 
 
 def recovery_ns(conditions, table, t_first):
@@ -31,25 +35,33 @@ def recovery_ns(conditions, table, t_first):
 def main():
     conditions = Conditions()
     power = conditions.param("pin_dbm", -14)
-    stop = TM_AT + (WAKE_CLOCKS + (CODES - 1) * CONVERSION_CLOCKS + 2) * CLOCK
+    stop = TM_AT + (WAKE_CLOCKS + 2) * CLOCK
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(monitor, conditions, "whole", power, stop)
-        line, cal_codes = calibrate(conditions)
+        law, forced, table_forced = calibrate(conditions)
         table = whole.result()
 
-    t_tm, times, codes = conversion_codes(conditions, table, CODES)
-    errors = [reading_error_db(code, power, line) for code in codes]
-    good = [at for at, error in zip(times, errors) if error <= LIMIT_DB]
-    # with no code within the limit, the first valid code comes later than this run
-    t_valid = (good[0] if good else table["time"][-1]) - t_tm
+    t_tm, (t_code,), (code,) = conversion_codes(conditions, table, 1)
+    error = reading_error_db(code, power, law)
+    if error <= LIMIT_DB:
+        t_valid = t_code - t_tm
+    else:
+        # no good code in this run, so the first one can come no sooner than the next conversion
+        t_valid = t_code + CONVERSION_CLOCKS * CLOCK - t_tm
+        print("* no code within 1 dB in the run: t_valid_us is the next conversion's, a lower bound")
 
-    print(f"* calibration codes {cal_codes[0]} at {CALIBRATION[0]} dBm, {cal_codes[1]} at {CALIBRATION[1]} dBm")
-    print(f"* codes {codes} at {power:g} dBm, errors " + ", ".join(f"{e:.3f}" for e in errors) + " dB")
-    print(f"* ngspice CPU {table['cpu_s']:.1f} s for {table['time'][-1] * 1e6:.2f} us")
-    print(f"err_db = {max(errors):.4f}")
+    _, forced_times, _ = conversion_codes(conditions, table_forced, 2)
+    residual = reset_residual_u(table_forced["time"], table_forced["xdut.ramp"], table_forced["xdut.rrst"],
+                                conditions.vdd, CLOCK)
+    print(f"* forced codes {forced} (-4 dBm twice, no RF, -20 dBm)")
+    print(f"* law x0 {law.x0:.2f}, b {law.b:.2f} per V, c {law.c * 1e3:.3f} mV")
+    print(f"* code {code} at {power:g} dBm, error {error:.3f} dB")
+    print(f"* ngspice CPU {table['cpu_s']:.1f} s for {table['time'][-1] * 1e6:.2f} us with RF")
+    print(f"err_db = {error:.4f}")
     print(f"t_valid_us = {t_valid * 1e6:.4f}")
-    print(f"dcode = {abs(codes[1] - codes[0])}")
-    print(f"cmp_recover_ns = {recovery_ns(conditions, table, times[0]):.2f}")
+    print(f"dcode = {abs(forced[1] - forced[0])}")
+    print(f"cmp_recover_ns = {recovery_ns(conditions, table_forced, forced_times[0]):.2f}")
+    print(f"reset_residual_u = {residual:.4f}")
     print(f"cpu_s_per_us = {table['cpu_s'] / (table['time'][-1] * 1e6):.2f}")
 
 

@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
-# cal/__init__.py : code decode and two-point power calibration
+# cal/__init__.py : code decode and power calibration
 # ---------------------------------------------------------------------------
 
-from .core import BELOW_RANGE, Line, decode, errors, fit, peak_volts, read_dbm
+from .core import (BELOW_RANGE, Law, Line, calibrate, decode, errors, fit, peak_volts, read_dbm,
+                   solve_law)
 
-__all__ = ["BELOW_RANGE", "Line", "decode", "errors", "fit", "peak_volts", "read_dbm"]
+__all__ = ["BELOW_RANGE", "Law", "Line", "calibrate", "decode", "errors", "fit", "peak_volts",
+           "read_dbm", "solve_law"]

@@ -102,3 +102,53 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
     short.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
     with pytest.raises(MeasureError):
         measure.read_table(short, ["a", "b", "c"])
+
+
+# ---- clock edges and ramp reset -------------------------------------------------
+
+CLOCK = 31.25e-9
+
+
+def square(time, period, high=1.8):
+    return np.where((time % period) < period / 2, high, 0.0)
+
+
+def test_rising_edges_between_counts_each_edge_once():
+    time = np.linspace(0, 10 * CLOCK, 20001)
+    clock = square(time, CLOCK)
+    # edges at 1, 2, ... clocks; (0.5, 4.5] holds 1, 2, 3 and 4
+    assert measure.rising_edges_between(time, clock, 0.9, 0.5 * CLOCK, 4.5 * CLOCK) == 4
+    assert measure.rising_edges_between(time, clock, 0.9, 4.5 * CLOCK, 5.5 * CLOCK) == 1
+    with pytest.raises(MeasureError):
+        measure.rising_edges_between(time, clock, 0.9, 5 * CLOCK, 4 * CLOCK)
+
+
+def ramp_run(residual_v, step_v=1.1e-3):
+    """Two conversions: reset until 10 clocks, ramp to 100, reset to 110, ramp again."""
+    time = np.linspace(0, 200 * CLOCK, 40001)
+    clocks = time / CLOCK
+    base = 0.1
+    ramp = np.where(clocks < 10, base,
+           np.where(clocks < 100, base + (clocks - 10) * step_v,
+           np.where(clocks < 110, base + residual_v, base + residual_v + (clocks - 110) * step_v)))
+    rrst = np.where((clocks < 10) | ((clocks >= 100) & (clocks < 110)), 1.8, 0.0)
+    return time, ramp, rrst
+
+
+@pytest.mark.parametrize("residual", [0.22e-3, -0.22e-3])
+def test_reset_residual_known_answer(residual):
+    time, ramp, rrst = ramp_run(residual)
+    assert measure.reset_residual_u(time, ramp, rrst, 1.8, CLOCK) == pytest.approx(0.2, rel=0.02)
+
+
+def test_reset_residual_scales_with_the_step():
+    time, ramp, rrst = ramp_run(0.22e-3, step_v=2.2e-3)
+    assert measure.reset_residual_u(time, ramp, rrst, 1.8, CLOCK) == pytest.approx(0.1, rel=0.02)
+
+
+def test_reset_residual_needs_two_resets_and_a_rising_ramp():
+    time, ramp, rrst = ramp_run(0.0)
+    with pytest.raises(MeasureError):
+        measure.reset_residual_u(time, ramp, np.where(time < 10 * CLOCK, 1.8, 0.0), 1.8, CLOCK)
+    with pytest.raises(MeasureError):
+        measure.reset_residual_u(time, np.full_like(ramp, 0.1), rrst, 1.8, CLOCK)

@@ -1,21 +1,36 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# run_rtl.sh : build and run the rms_ctrl Icarus benches
+# run_rtl.sh : rms_ctrl Icarus benches on the RTL and its mapping
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 build="$root/build/rtl"
+mapped="$build/rms_ctrl_mapped.v"
 mkdir -p "$build"
 
-# Build
-iverilog -g2012 -Wall -s tb_rms_ctrl -o "$build/tb_rms_ctrl.vvp" \
-    "$root/rtl/rms_ctrl.sv" "$root/tests/rtl/tb_rms_ctrl.sv"
-iverilog -g2012 -Wall -s tb_rms_ctrl_reset -o "$build/tb_rms_ctrl_reset.vvp" \
-    "$root/rtl/rms_ctrl.sv" "$root/tests/rtl/tb_rms_ctrl_reset.sv"
+# The mapping is the Yosys netlist that ngspice runs, written by make rtl
+if [ ! -f "$mapped" ]; then
+    echo "missing $mapped: run make rtl first" >&2
+    exit 1
+fi
 
-# Run both, then report the worse exit status
+# Build
+for design in rtl mapped; do
+    source_file="$root/rtl/rms_ctrl.sv"
+    [ "$design" = mapped ] && source_file="$mapped"
+    for bench in tb_rms_ctrl tb_rms_ctrl_reset; do
+        iverilog -g2012 -Wall -s "$bench" -o "$build/${bench}_$design.vvp" \
+            "$source_file" "$root/tests/rtl/$bench.sv"
+    done
+done
+
+# Run all four, then report the worst exit status
 status=0
-vvp -n "$build/tb_rms_ctrl.vvp" || status=$?
-vvp -n "$build/tb_rms_ctrl_reset.vvp" || status=$?
+for design in rtl mapped; do
+    for bench in tb_rms_ctrl tb_rms_ctrl_reset; do
+        echo "# $bench on the $design"
+        vvp -n "$build/${bench}_$design.vvp" || status=$?
+    done
+done
 exit "$status"

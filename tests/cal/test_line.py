@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_core.py : decode, fit, read-back and worst error
+# test_line.py : decode, fit, read-back and worst error
 # ---------------------------------------------------------------------------
 
 import math
