@@ -5,12 +5,11 @@ CONFIG  ?= signoff/rms_monitor.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 CORNERS  = tt ss_1v62_m20C ff_1v98_85C
-BENCHES  = acc cin ripple top idd sleep psrr rtl
-BLOCKS   = core_det conv_ramp conv_comp conv_ramp_comp conv_tmux
+BENCHES  = acc cin ripple top idd sleep psrr rtl core loops startup
 
 GATES    = build/rtl/rms_ctrl_gates.sp
 
-.PHONY: all rtl tables test unit rtl-test signoff lock pending clean $(addprefix bench-,$(BENCHES)) $(addprefix block-,$(BLOCKS))
+.PHONY: all rtl layout tables test unit rtl-test signoff lock pending crossings clean $(addprefix bench-,$(BENCHES))
 
 all: rtl
 
@@ -21,6 +20,22 @@ rtl: $(GATES)
 $(GATES): rtl/rms_ctrl.sv flow/xspice_logic.py
 	mkdir -p build/rtl
 	$(PYTHON) flow/xspice_logic.py -o $@
+
+# ---- layout ------------------------------------------------------------------
+# Magic's extraction of the drawn core, with its parallel fingers merged, is the
+# netlist that the channel's benches simulate.
+CORE_SCHEMATIC = spice/rms_core.sp spice/rms_vi.sp spice/rms_rect.sp spice/rms_filt.sp
+
+layout: build/layout/rms_core_merged.spice
+
+build/layout/rms_core.gds: layout/rms_core.py $(CORE_SCHEMATIC)
+	$(PYTHON) layout/rms_core.py
+
+build/layout/magic/rms_core.spice: build/layout/rms_core.gds signoff/rms_core.toml
+	signoff extract signoff/rms_core.toml rms_core --to build/layout/magic
+
+build/layout/rms_core_merged.spice: build/layout/magic/rms_core.spice layout/merge.py
+	$(PYTHON) layout/merge.py $< -o $@
 
 # ---- sizing tables ---------------------------------------------------------
 tables:
@@ -41,8 +56,11 @@ rtl-test: rtl
 lock:
 	signoff lock
 
-signoff: rtl
-	signoff run $(CONFIG)
+# the drawn core's own configuration, then the channel's; the worst exit status counts
+CONFIGS = signoff/rms_core.toml $(CONFIG)
+
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -51,11 +69,9 @@ pending:
 $(addprefix bench-,$(BENCHES)): bench-%: rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# block benches at tt, outside the sign-off: make block-conv_ramp
-$(addprefix block-,$(BLOCKS)): block-%:
-	mkdir -p build/blocks
-	cd benches && ngspice -b -o ../build/blocks/$*.log $*.sp
-	@grep " = " build/blocks/$*.log | tail -40
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: rtl
+	$(PYTHON) design/crossings.py
 
 clean:
 	rm -rf build

@@ -4,112 +4,160 @@ dormant_rms_monitor is a 2.4 GHz RF power monitor for the Bluetooth Low Energy r
 wearable SoC on SKY130 at 1.8 V. It taps a node of the radio (LNA input, LNA output or PA output),
 turns the tone's amplitude into a DC level and digitises it with its own 7-bit single-slope
 converter, so a tester reads LNA gain and PA power as codes. It sleeps in mission mode and wakes
-when the tester raises TM. A two-point production calibration at -20 and -4 dBm turns codes into
-dBm.
+when the tester raises TM. Each part is calibrated by three conversions, one with no RF at the
+tap and one each at -20 and -4 dBm, which fit the law x = x0 + b(sqrt(A^2 + c^2) - c) between the
+decoded fine value x and the tone's amplitude A.
 
 ## 1 Block diagram
 
 ```
- RFIN -|Cc|-+- rms_vi -> rms_rect -> rms_filt - DET -+- TG - VIN -> comp2 - CMP -+
-            |                                         |          ^              |
-       R_G to V_G                                     +- TG - ATEST   RAMP      v
+ RFIN -|Cc|-+- rms_vi -X- rms_rect -> rms_filt - DET -+- TG - VIN -> comp2 - CMP -+
+            |     ^           |                       |                ^          |
+       R_G to V_G +-- TRIM ---+                       +- TG - ATEST   RAMP        v
  IBIAS -> bias_gen (mirrors, I_P, V_R0) -----------------> ramp_gen <-- SEG - rms_ctrl <- CLK, TM
-                                                                          +-> CODE[6:0], VALID
+                                                                              +-> CODE[6:0], VALID
 ```
 
 The detector core (`rms_core`: `rms_vi`, `rms_rect`, `rms_filt`) is a capacitively coupled
-common-source stage with a bypassed current-source degeneration, a class-AB current rectifier
-and a res_high_po / cap_mim_m3_1 filter. The converter's ramp current doubles every 16 counts
+common-source stage with a bypassed current-source degeneration and a cascode onto node X, a
+complementary common-gate pair at X biased by one nfet and one pfet replica, and a res_high_po /
+cap_mim_m3_1 filter. A slow servo (TRIM) compares copies of the pair's two mirror currents and
+trims the stage's tail, so that no DC is left on X. The core is drawn (`layout/rms_core.py`), and
+every channel bench simulates its extraction. The converter's ramp current doubles every 16 counts
 above count 64 (the segmented ramp), so the step stays near 3 % of the reading at high power and
 fine at low power. Codes are decoded to the middle of their step before calibration.
 
 In ngspice the conversion logic runs as XSPICE gates that `flow/xspice_logic.py` maps from
 `rtl/rms_ctrl.sv` with Yosys, behind kit hd cells at transistor level on every crossing into the
 analog blocks. The plan's Icarus co-simulation was dropped, because it cost about four times the
-CPU time per step (see the failure notes).
+CPU time per step (see the failure notes). The same Icarus bench that checks the RTL also checks
+Yosys's mapped netlist.
 
 ## 2 Results
 
-All figures below come from the schematic (junction areas on every MOS, estimated wire loads)
-in the CI run of `signoff run signoff/rms_monitor.toml` on commit "List the open rows". Nothing
-has been drawn or extracted yet, and no figure comes from a model. The table gives each row of
-the specification with its worst figure over the corners that the row names.
+The table below gives each row of the specification, and the project's own rows on the core and
+the converter, with the worst figure over the corners that the row names. Every figure comes from
+the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a clean clone of commit
+"Keep each finger's junctions on their own nets when the extraction's fingers are merged; layout
+follows the core schematic", on 8 cores. The channel rows simulate the extracted core (Magic, C
+only) with the schematic converter. The core, loops and converter block rows run on the blocks'
+schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No figure
+comes from a model, which is not built yet.
 
-| Row | Limit | tt | ss_1v62_m20C | ff_1v98_85C | Status |
+| Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| accuracy (acc.err_db) | 1 dB | 1.99 dB | 3.29 dB | 2.26 dB | missed |
-| accuracy_mismatch, 5 samples at tt | 1 dB | 1.68 to 4.00 dB | | | missed |
-| core error before quantisation (acc.core_err_db) | 0.33 dB plan | 1.90 dB | 3.25 dB | 2.18 dB | missed |
-| input_cap (cin.c_ff, on and off) | 40 fF | 10.3 fF | 10.7 fF | 10.5 fF | met |
-| supply_ripple (ripple.dcode_lsb) | 1 LSB | 3 | 53 | 1 | missed at tt and ss |
-| wake_time (top.t_valid_us, first code within 1 dB) | 8 us | 5.89 us | 10.28 us | 5.89 us | missed at ss |
-| test_current (idd.i_ma) | 1.0 mA | 0.537 mA | | | met |
-| sleep_current (sleep.i_ua) | 2 uA | | | 0.875 uA | met |
-| main_typical (top.err_db at -24 and -4 dBm) | 1 dB | 1.99 / 0.28 dB | | | missed at -24 dBm |
-| main_corners (top.err_db at -14 dBm) | 1 dB | 0.23 dB | 1.55 dB | 0.65 dB | missed at ss |
-| comp_recovery (top.cmp_recover_ns, own row) | 187.5 ns | 94 ns | 81 ns | 53 ns | met |
-| code_repeat (top.dcode, own row) | 1 | 0 | 1 | 0 | met |
-| logic_bench, logic_reset (rtl) | 0 | 0, 0 | | | met |
-| psrr_stretch (psrr.psrr_db) | 40 dB | 35.4 dB | 5.0 dB | 27.4 dB | stretch, missed |
-| accuracy_wide_stretch (acc.err_wide_db) | 1 dB | 1.99 dB | 3.29 dB | 2.26 dB | stretch, missed |
-| model_agreement, flow_setup, flow_hold, flow_violations | | not built | | | open |
+| accuracy (acc.err_db) | 1 dB | 2.13 dB | tt (0.91 to 2.13 dB) | extracted | missed |
+| accuracy_mismatch, 5 samples | 1 dB | 3.13 dB | tt sample 4 | extracted | missed |
+| input_cap (cin.c_ff, on and off) | 40 fF | 10.4 fF | ss_1v62_m20C | extracted | met |
+| supply_ripple (ripple.dcode_lsb) | 1 LSB | 6 LSB | ff_1v98_85C (tt and ss timed out) | extracted | missed |
+| wake_time (top.t_valid_us) | 8 us | 10.2 us | every corner, a lower bound | extracted | missed |
+| test_current (idd.i_ma) | 1.0 mA | 0.709 mA | tt, with a named 35 uA logic allowance | extracted | met |
+| sleep_current (sleep.i_ua) | 2 uA | 16.8 uA | ff_1v98_85C | extracted | missed |
+| main_typical (top.err_db, -24 and -4 dBm) | 1 dB | below range / 0.27 dB | tt | extracted | missed |
+| main_corners (top.err_db, -14 dBm) | 1 dB | 3.5 dB or worse | every corner | extracted | missed |
+| loop_stability (loops.pm_deg) | 45 deg | 77.2 deg | ff_1v98_85C | schematic | met |
+| startup (startup.t_bias_us) | 1.5 us | 2.91 us | ff_1v98_85C | extracted | missed |
+| logic_bench, logic_reset (rtl) | 0 | 0, 0 | RTL and mapped netlist | Icarus | met |
+| core class A (core.class_a_ua) | 280 to 500 uA | 353 to 484 uA | | schematic | met |
+| core current at -4 dBm | 0.7 mA | 0.670 mA | ff_1v98_85C | schematic | met |
+| core gain flatness | 3 % | 5.95 % | ss_1v62_m20C | schematic | missed |
+| C_X (with the drawn wiring) | 16 fF | 48.7 fF | ff_1v98_85C | schematic and wiring | missed |
+| g_X | 60 uS | 299 uS | ff_1v98_85C | schematic and wiring | missed |
+| DC on X, corners and 5 samples | 1 Ib | 0.74 Ib | tt sample 4 | schematic | met |
+| Ib, corners | 3 to 5 uA | 1.80 to 5.68 uA | ss, ff | schematic | missed |
+| Ib, 5 samples | 3 to 5 uA | 2.43 to 6.17 uA | tt | schematic | missed |
+| F at ff | 2.4 | 0.92 | ff_1v98_85C | schematic and wiring | missed |
+| saturation margin at ss | 50 mV | -80.8 mV | ss_1v62_m20C | schematic | missed |
+| core error through the law | 0.3 dB | 0.58 dB | ss_1v62_m20C | schematic and wiring | missed |
+| ramp step U | 0.952 to 1.192 mV | 0.928 / 1.215 mV | ss / ff | schematic | missed |
+| segment ratios, corners | 0.5 % | 0.19 % | ff_1v98_85C | schematic | met |
+| segment ratios, 5 samples | 0.5 % | 1.12 % | tt sample 3 | schematic | missed |
+| ramp reset (tau, residual, leakage) | 30 ns, 0.1 U, 1 % | 27.8 ns, 0.092 U, 0.034 % | ss, ss, tt | schematic | met |
+| V_P less V_R0, corners and samples | 7 to 13 mV | 7.5 to 11.3 mV | | schematic | met |
+| comparator delay, common mode, offset, current | 5 ns, 3 modes, 3 mV, 60 uA | no value | conv_comp timed out at 10 minutes | schematic | open, see pending |
+| tmux R_on and off leakage | 5 kohm, 1 nA | 1.37 kohm, 0.20 nA | ss, ff | schematic | met |
+| comp_recovery, code_repeat | 187.5 ns, 1 | 58.4 ns, 1 | ff, ss | extracted | met |
+| reset_residual (top, forced runs) | 0.1 U | 2900 U | tt | extracted | missed, see pending |
+| pedestal, corners and samples | 2 to 18 mV | 23.5 to 46.4 mV | | extracted | missed |
+| planted faults | caught | core_tail_gate by core_class_a_max, layout_missing_via1 by LVS | | | met |
 
-The accuracy rows miss because of the detector core. At 2.4 GHz the class-AB pair cannot take
-the signal current near each zero crossing against the capacitance and conductance on its input
-node, so the low end of the transfer is soft and -24 dBm reads about 2 dB high after the
-two-point line. Three cuts of the core are recorded in the failure notes. The test current
-includes a 35 uA allowance for the logic core from the library, and the sleep current adds the
-library leakage of the synthesised logic at ff_100C_1v95 (0.85 uA) to the simulated analog
-current. The supply ripple moves the code by up to 3 LSB at tt and 53 LSB at ss_1v62_m20C, where
-DET's own supply rejection at 1 MHz falls to 5 dB because the core runs out of headroom at
-1.62 V. Every open item is listed in `signoff/pending`.
+The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNOFF PASS: DRC clean
+in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
+The channel does not yet read within 1 dB. The repaired core holds its bias loops stable, its DC
+on X within Ib and its class-A current in range at every corner, but its gain k fell to 0.57 to
+0.70 V/V against the 1.5 to 2.2 V/V that the converter's range assumes, and the pedestal rose to
+23 to 46 mV. At -24 dBm DET is then one code above the no-RF code, which no calibration can read.
+C_X is three times its budget because the PMOS cascode that carries the whole class-A current sits
+on X, so the next core must feed the class-A DC below the cascode (the failure notes give the
+three attempts on each budget). Every open item is listed with its figure in `signoff/pending`.
 
 ## 3 Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
-ngspice 45, Icarus Verilog, Yosys and the sky130A kit in `$PDK_ROOT`. Only its last line
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which CI prints.
+ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
+Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item
+is listed in `signoff/pending`, which CI prints.
+
+The commands below build and check the IP.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: builds the logic and runs `signoff run signoff/rms_monitor.toml` |
-| `make test` | unit tests of the calibration, the bench measurements and the logic benches |
-| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl) |
+| `make signoff` | the main job: builds the logic and the drawn core, then runs `signoff run` on `signoff/rms_core.toml` and `signoff/rms_monitor.toml` |
+| `make test` | unit tests of the calibration, the bench measurements and the layout scripts, and the Icarus benches on the RTL and on the mapped netlist |
+| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, core, loops, startup) |
+| `make layout` | the drawn core, its extraction and the merged netlist in `build/layout/` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in `doc/crossings.md` |
 | `make tables` | gm/ID and inverter delay tables in `design/tables/` |
 
 `.ci/run` installs what it uses, runs `make test` and `make signoff`, and prints the pending list.
 
 ## 4 CPU time of the RF runs
 
-The first typical top run of that CI run recorded the CPU time of ngspice per simulated
-microsecond (figure cpu_s_per_us of bench top). The whole monitor has about 330 transistors
-and runs at a 40 ps maximum step while the 2.4 GHz tone is on. The runs below shared the 8 cores
-with the other benches, so their times include that load.
+The table below gives the ngspice run time of the RF runs in that CI run, read from each run's
+own log. The runs shared the 8 cores with up to 17 other ngspice processes, so each time is about
+twice its CPU time alone. Every run skips latent devices (bypass), uses KLU and a 40 ps step while
+the tone is on, and simulates the core's merged extraction.
 
-| Run | Simulated | CPU per us | CPU |
+| Run | Simulated | Time per us | Time |
 |---|---|---|---|
-| top, whole monitor through two conversions | 10.3 us | 78 to 113 s | 13 to 19 min |
-| ripple, one first conversion each (5 a corner) | 6.0 us | about 100 s | about 10 min |
-| idd, whole monitor at -4 dBm | 3.2 us | about 100 s | about 5 min |
-| acc forced conversions, RF off, 0.5 ns step | 57 us | | about 5 min |
+| top, whole channel through one RF conversion (5 runs) | 6.0 us | 143 to 248 s | 14 to 25 min |
+| ripple, clean run (3 corners) | 6.0 us | 149 to 157 s | 15 to 16 min |
+| ripple, rippled runs stopped 6 clocks after the trip | 4.0 to 5.0 us | about 150 s | 10 to 13 min |
+| top and acc forced conversions, RF off, 1 ns step | 19 to 32 us | | 4.5 to 10 min |
 
-Every RF run is over the plan's 6-minute target, and the sign-off step of the whole CI run took 36 minutes
-on 8 cores against the plan's 30. The cost is in device evaluation, so the remedies are fewer RF
-microseconds per bench and fewer transistors in the converter's current DAC.
+The sign-off step of the CI run took 56 minutes and the whole `.ci/run` 57 minutes, against the
+plan's 30, and every RF run is over its 6 minutes. Measured alone on short runs at tt, bypass cut
+the time per microsecond from 104 to 75 s, and the converter's DAC took more than half of what was
+left, which is why its groups are now simulated as `m=N mult=N` stacks (the failure notes give the
+runs). The rest of the remedy is fewer RF microseconds per bench.
 
+## 5 Layout
 
-## 5 Repository
+The detector core is drawn by `layout/rms_core.py` with gdstk from the core's schematic, whose
+sizes and copy counts it reads. The common-gate pair sits beside its two replicas, the tail and
+the DC source arrays have their replicas in the middle and a dummy at each end, the rectifier's
+mirrors are common-centroid with dummies, and R_f's five segments have a dummy at each end. The
+cell is 120.70 x 192.94 um (23,288 um2). Magic and KLayout find no DRC error, netgen matches the
+layout to the schematic, and the extraction is C only. The channel's benches simulate Magic's
+extraction with the parallel fingers of each device merged by `layout/merge.py` into one
+`m=N mult=N` instance, because the 214 separate fingers doubled the CPU time of every RF run.
+
+![rms_core layout](doc/rms_core_layout.png)
+
+## 6 Repository
+
+The repository holds the views and scripts below.
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `rms_monitor` |
-| `rtl/` | the conversion logic `rms_ctrl` and its co-simulation wrapper |
+| `rtl/` | the conversion logic `rms_ctrl` |
 | `benches/` | ngspice decks and the command benches with their measurement code |
-| `cal/` | mid-step decode and two-point calibration (`python3 -m cal`) |
-| `design/` | gm/ID and delay tables with their scripts |
-| `flow/` | logic leakage from the library |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | unit tests, logic benches, cases and fixtures |
+| `cal/` | mid-step decode, the three-reading law and the two-point line (`python3 -m cal`) |
+| `design/` | gm/ID and delay tables with their scripts, and the crossings runs |
+| `layout/` | the drawn core, its picture and the merge of the extracted fingers |
+| `flow/` | the logic's mapping into XSPICE gates, and its library leakage |
+| `signoff/` | configurations, the locked limits, the block rows and the pending list |
+| `tests/` | unit tests, logic benches, faults, cases and fixtures |
 | `doc/` | design review, failure notes and plots |
