@@ -8,7 +8,7 @@
 * The logic core's own switching current is a named allowance of 35 uA at
 * 32 MHz. Its interface cells and the XSPICE gates' loads are simulated.
 .param clock = 31.25n
-.option klu bypass=1
+.option klu
 
 * ---- supplies and bias ------------------------------------------------------
 vsup vdd  0 {vdd}

@@ -113,11 +113,23 @@ def ramp_step(time, ramp, start, clock, first=8, last=40):
     return step
 
 
-def reset_residual_u(time, ramp, rrst, vdd, clock, lead=1e-9):
+def reset_residual_u(time, ramp, rrst, vdd, clock, lead=1e-9, margin=0.3):
     """Ramp level at the end of the second reset against the first, in steps of the first segment.
 
     Each level is read `lead` before RRST falls, and the step is the first conversion's own.
+    RRST and RAMP must stay within `margin` of the supply, and every RRST pulse must last a
+    clock, because a waveform that breaks either is no circuit behaviour and has no residual.
     """
+    for name, wave in (("RRST", rrst), ("RAMP", ramp)):
+        low, high = float(np.min(wave)), float(np.max(wave))
+        if low < -margin or high > vdd + margin:
+            raise MeasureError(f"{name} spans {low:.4g} to {high:.4g} V, beyond the supply of {vdd:g} V")
+
+    edges = sorted(crossings(time, rrst, vdd / 2) + crossings(time, rrst, vdd / 2, rising=False))
+    for start, stop in zip(edges[:-1], edges[1:]):
+        if stop - start < clock:
+            raise MeasureError(f"RRST pulse of {(stop - start) * 1e9:.2f} ns at {start * 1e9:.2f} ns is shorter than a clock")
+
     falls = crossings(time, rrst, vdd / 2, rising=False)
     if len(falls) < 2:
         raise MeasureError(f"the run holds {len(falls)} ends of reset, two are needed")

@@ -17,8 +17,9 @@ WAKE_CLOCKS = 189
 CONVERSION_CLOCKS = 138
 RF_MAX_STEP = 40e-12
 NO_RF_MAX_STEP = 1e-9
-# Every run skips the evaluation of latent devices (bypass), which saves a quarter of the CPU
-# and moves DET by under 0.2 %; the calibration runs share it.
+# No run skips latent devices (bypass) or interpolates its output (interp). With bypass, the
+# ramp's slope in an RF run wanders by a factor of 2 from clock to clock, and with interp and a
+# maximum step above the output step, ngspice writes samples far outside the supply.
 CODE_NODES = [f"code{k}" for k in range(7)]
 SAVED = CODE_NODES + ["valid", "tm", "clk", "xdut.cmp", "xdut.rrst", "xdut.det", "xdut.vin", "xdut.ramp"]
 CALIBRATION = (None, -20, -4)
@@ -49,7 +50,7 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
         "xcore rfin det iref_core vdd vdd 0 rms_core",
         "xtmux det vin atest 0 0 vdd 0 tmux",
         "ratest atest 0 1g",
-        ".option klu bypass=1",
+        ".option klu",
         ".control",
         "save v(det) v(vr0)",
         f"tran 10p {stop:g} 0 {RF_MAX_STEP:g}",
@@ -64,9 +65,11 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
 
 # ---- whole monitor -------------------------------------------------------------
 
-def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=None, rf_step=True, tm_at=TM_AT, clocked=True):
+def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=None, rf_step=True, tm_at=TM_AT, clocked=True,
+            trip_after=None):
     """The whole monitor from TM rising. force: list of (time, volts) for ATEST, which FORCE then drives.
-    ripple: (period, delay) of a 50 mVpp square on VDD through 1 ohm, starting high at `delay`."""
+    ripple: (period, delay) of a 50 mVpp square on VDD through 1 ohm, starting high at `delay`.
+    trip_after: the run ends early at the first sample after this time with CMP above half the supply."""
     vdd = conditions.vdd
     lines = [".include " + str(ROOT / "benches" / "soc_ibias.sp")]
     if ripple:
@@ -99,9 +102,13 @@ def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=Non
     lines += ["xdut vdd 0 rfin ibias clk tm obs force atest " + " ".join(CODE_NODES) + " valid rms_monitor"]
     max_step = RF_MAX_STEP if (dbm is not None and rf_step) else NO_RF_MAX_STEP
     lines += [
-        ".option interp klu bypass=1",
+        ".option klu",
         ".control",
         "save " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
+    ]
+    if trip_after is not None:
+        lines += [f"stop when time > {trip_after:g} when v(xdut.cmp) > {vdd / 2:g}"]
+    lines += [
         f"tran 0.5n {stop:g} 0 {max_step:g}",
         "wrdata wave.txt " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
         "rusage all",

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 import math
 
-from rig import CLOCK, TM_AT, WAKE_CLOCKS, conversion_codes, monitor
+from rig import CLOCK, TM_AT, WAKE_CLOCKS, monitor
 from spicerun import Conditions, bench_main, each
 from measure import MeasureError, first_crossing, rising_edges_between
 
@@ -12,6 +12,8 @@ PERIOD = 1e-6
 EDGE_LEAD = 3e-9
 POWER = -14
 AFTER_TRIP_CLOCKS = 6
+# the first reset ends, and the count starts, on this clock after TM
+COUNT_START_CLOCKS = 58
 
 
 def ripple_cases(t_trip):
@@ -42,10 +44,12 @@ def trip_count(table, vdd):
 def main():
     conditions = Conditions()
     vdd = conditions.vdd
-    clean = monitor(conditions, "clean", POWER, TM_AT + (WAKE_CLOCKS + 2) * CLOCK)
-    _, _, (code_clean,) = conversion_codes(conditions, clean, 1)
+
+    # the clean run ends at its trip, which is all that the rippled runs are compared with
+    counting = TM_AT + COUNT_START_CLOCKS * CLOCK
+    clean = monitor(conditions, "clean", POWER, TM_AT + (WAKE_CLOCKS + 2) * CLOCK, trip_after=counting)
     count_clean = trip_count(clean, vdd)
-    t_trip = first_crossing(clean["time"], clean["xdut.cmp"], vdd / 2, after=TM_AT + 58 * CLOCK)
+    t_trip = first_crossing(clean["time"], clean["xdut.cmp"], vdd / 2, after=counting)
     stop = t_trip + AFTER_TRIP_CLOCKS * CLOCK
 
     def rippled(case):
@@ -58,7 +62,7 @@ def main():
             print(f"* {name}: no trip within {AFTER_TRIP_CLOCKS} clocks of the clean trip, a lower bound")
             return name, AFTER_TRIP_CLOCKS
 
-    print(f"* clean code {code_clean}, trip at {t_trip * 1e9:.2f} ns after {count_clean} clock edges")
+    print(f"* clean trip at {t_trip * 1e9:.2f} ns after {count_clean} clock edges")
     moves = each(rippled, ripple_cases(t_trip))
     for name, move in moves:
         print(f"dcode_{name} = {move}")

@@ -31,7 +31,7 @@ def main():
 
     analog = each(idle, [("rf_off", None), ("rf_0dbm", 0)])
     logic = logic_leakage_ua()
-    print(f"* analog {analog[0]:.4f} uA with RF off, {analog[1]:.4f} uA at 0 dBm (schematic, transient)")
+    print(f"* analog {analog[0]:.4f} uA with RF off, {analog[1]:.4f} uA at 0 dBm (transient, extracted core)")
     print(f"* logic {logic:.4f} uA (library leakage, ff_100C_1v95)")
     print(f"analog_ua = {max(analog):.4f}")
     print(f"logic_ua = {logic:.4f}")

@@ -14,8 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 ERROR = re.compile(r"(?im)^(error|.*\berror:|.*singular matrix|.*timestep too small|.*could not find|.*unknown subckt)")
 
-# parallel ngspice runs inside one bench, one thread each
-WORKERS = int(os.environ.get("RMS_WORKERS", "2"))
+# ngspice runs at once inside one bench, one thread each; the sign-off already runs one bench
+# per core, so more would only share the cores and stretch every run towards its time-out
+WORKERS = int(os.environ.get("RMS_WORKERS", "1"))
 
 
 class SimulationError(RuntimeError):

@@ -88,7 +88,7 @@ def start_run(conditions, devices):
     codes = " ".join(f"code{k}" for k in range(7))
     body = "\n".join(supply_and_inputs(conditions, TM_AT) + [
         f"xdut vdd 0 rfin ibias clk tm obs force atest {codes} valid rms_monitor",
-        ".option interp klu",
+        ".option klu",
         ".control",
         "save v(tm) " + " ".join(vectors),
         f"tran 0.5n {STOP:g} 0 0.5n uic",

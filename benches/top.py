@@ -2,11 +2,9 @@
 # ---------------------------------------------------------------------------
 # top.py : whole monitor from TM, calibrated by its own forced input
 # ---------------------------------------------------------------------------
-import concurrent.futures
-
 from rig import (CALIBRATION, CLOCK, CONVERSION_CLOCKS, TM_AT, WAKE_CLOCKS, calibration_dets,
                  conversion_codes, forced_run, law_from_codes, monitor, reading_error_db)
-from spicerun import Conditions, bench_main
+from spicerun import Conditions, bench_main, each
 from measure import crossings, first_crossing, reset_residual_u
 
 LIMIT_DB = 1.0
@@ -36,10 +34,10 @@ def main():
     conditions = Conditions()
     power = conditions.param("pin_dbm", -14)
     stop = TM_AT + (WAKE_CLOCKS + 2) * CLOCK
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(monitor, conditions, "whole", power, stop)
-        law, forced, table_forced = calibrate(conditions)
-        table = whole.result()
+    table, (law, forced, table_forced) = each(lambda job: job(), [
+        lambda: monitor(conditions, "whole", power, stop),
+        lambda: calibrate(conditions),
+    ])
 
     t_tm, (t_code,), (code,) = conversion_codes(conditions, table, 1)
     error = reading_error_db(code, power, law)

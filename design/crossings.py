@@ -29,8 +29,10 @@ def run(bench, corner):
     """signoff sim of one bench at one corner: whether its figures came, and the lines it printed.
 
     signoff sim exits non-zero when a row misses, so a run counts as run when its figure line came."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"],
-                          cwd=ROOT, capture_output=True, text=True)
+    # each run has its own folder, because signoff sim empties its folder first
+    out = f"build/crossings/{bench}_{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                           "--out", out], cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in done.stdout.splitlines()
              if line.startswith(f"{bench} {corner}:") or line.startswith("row ")]
     ran = any(line.startswith(f"{bench} {corner}:") and "=" in line for line in lines)

@@ -152,3 +152,36 @@ def test_reset_residual_needs_two_resets_and_a_rising_ramp():
         measure.reset_residual_u(time, ramp, np.where(time < 10 * CLOCK, 1.8, 0.0), 1.8, CLOCK)
     with pytest.raises(MeasureError):
         measure.reset_residual_u(time, np.full_like(ramp, 0.1), rrst, 1.8, CLOCK)
+
+
+def test_reset_residual_keeps_edge_overshoot():
+    time, ramp, rrst = ramp_run(0.22e-3)
+    edges = np.flatnonzero(np.diff(rrst))
+    rrst = rrst.copy()
+    rrst[edges] += 0.03
+    rrst[edges + 1] -= 0.03
+    assert measure.reset_residual_u(time, ramp, rrst, 1.8, CLOCK) == pytest.approx(0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("span", [(10.3, 10.6), (105.0, 105.3)])
+def test_reset_residual_refuses_a_runt_pulse(span):
+    # a high runt just after the first reset, or a low one inside the second
+    time, ramp, rrst = ramp_run(0.22e-3)
+    clocks = time / CLOCK
+    inside = (clocks >= span[0]) & (clocks < span[1])
+    rrst = np.where(inside, 1.8 - rrst, rrst)
+    with pytest.raises(MeasureError, match="shorter than a clock"):
+        measure.reset_residual_u(time, ramp, rrst, 1.8, CLOCK)
+
+
+def test_reset_residual_refuses_levels_beyond_the_supply():
+    time, ramp, rrst = ramp_run(0.22e-3)
+    late = np.searchsorted(time, 10 * CLOCK)
+    spiked = rrst.copy()
+    spiked[late] = 2000.0
+    with pytest.raises(MeasureError, match="RRST spans"):
+        measure.reset_residual_u(time, ramp, spiked, 1.8, CLOCK)
+    sunk = ramp.copy()
+    sunk[late] = -2.9
+    with pytest.raises(MeasureError, match="RAMP spans"):
+        measure.reset_residual_u(time, sunk, rrst, 1.8, CLOCK)
