@@ -47,19 +47,24 @@ def decay_tau(time, value, final, first, second):
     return (second - first) / math.log(near / far)
 
 
-def static_offset(vin, ramp, cmp, threshold):
-    """RAMP less VIN where a swept input takes CMP through `threshold`, which it must cross once."""
-    vin, ramp, cmp = (np.asarray(array, dtype=float) for array in (vin, ramp, cmp))
-    if vin.size < 2 or vin.size != ramp.size or vin.size != cmp.size:
-        raise MeasureError("the sweep is empty or its columns differ in length")
-    above = cmp >= threshold
+def trip_offset(gaps, levels, threshold):
+    """RAMP less VIN at which CMP crosses `threshold`, from points in any order.
+
+    Sorted by RAMP less VIN, CMP must cross the threshold exactly once, upwards."""
+    gaps, levels = (np.asarray(array, dtype=float) for array in (gaps, levels))
+    if gaps.size < 2 or gaps.size != levels.size:
+        raise MeasureError("fewer than two points, or their columns differ in length")
+    if not (np.all(np.isfinite(gaps)) and np.all(np.isfinite(levels))):
+        raise MeasureError("a search point is not a finite number")
+    order = np.argsort(gaps, kind="stable")
+    gaps, levels = gaps[order], levels[order]
+    above = levels >= threshold
     changes = np.flatnonzero(above[:-1] != above[1:])
-    if changes.size != 1:
-        raise MeasureError(f"CMP crosses its threshold {changes.size} times in the sweep, once is needed")
+    if changes.size != 1 or not above[-1]:
+        raise MeasureError(f"CMP crosses its threshold {changes.size} times over the points, once upwards is needed")
     k = changes[0]
-    share = (cmp[k] - threshold) / (cmp[k] - cmp[k + 1])
-    difference = ramp - vin
-    return float(difference[k] + share * (difference[k + 1] - difference[k]))
+    share = (threshold - levels[k]) / (levels[k + 1] - levels[k])
+    return float(gaps[k] + share * (gaps[k + 1] - gaps[k]))
 
 
 def trip_delay(time, ramp, vin, cmp, offset, threshold, after):

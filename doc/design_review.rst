@@ -193,6 +193,7 @@ or by the recorded run named. Whether a row is met today is in ``signoff/pending
    * - P1
      - The sign-off takes 36 minutes and single runs up to 19.
      - serious
-     - m=N mult=N on plain copies, KLU, one RF conversion in top, rippled runs stopped after the trip.
+     - m=N mult=N on plain copies, KLU, one RF conversion in top, clean and rippled runs stopped at
+       the trip, one ngspice process per bench, no bypass (which also falsified the ramp).
      - CPU table of the README, from the CI run that it names
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import conv_comp
+import conv_measure
 import conv_ramp
 import conv_tmux
 from conv_drive import CLOCK, SEGMENT_STARTS
@@ -92,11 +93,9 @@ def test_droop_sign_and_value():
 
 # ---- comparator ----------------------------------------------------------------------
 
-def comparator_tables(offset, delay, held=False, trips=True, vdd=1.8):
+def ramp_run(offset, delay, held=False, trips=True, vdd=1.8):
+    """A ramp run that stops once CMP is high, as the bench's transient does."""
     ramp_level = 0.07
-    vin = np.linspace(ramp_level + 0.015, ramp_level - 0.015, 3001)
-    sweep = {"time": vin, "vin": vin, "ramp": np.full_like(vin, ramp_level),
-             "cmp": np.where(ramp_level - vin > offset, vdd, 0.0)}
     time = np.arange(0, conv_comp.RELEASE + 1.5e-6, 0.1e-9)
     ramp = np.where(time < conv_comp.RELEASE, ramp_level, ramp_level + 3e4 * (time - conv_comp.RELEASE))
     level = np.full_like(time, 0.09)
@@ -104,20 +103,58 @@ def comparator_tables(offset, delay, held=False, trips=True, vdd=1.8):
     cmp = np.where(time > ideal + delay, vdd, 0.0) if trips else np.zeros_like(time)
     if held:
         cmp = np.full_like(time, vdd)
-    trip = {"time": time, "ramp": ramp, "vin": level, "cmp": cmp, "icomp": np.full_like(time, -45e-6)}
-    return sweep, trip
+    if trips and not held:
+        keep = time <= ideal + delay + 2e-9
+        time, ramp, level, cmp = time[keep], ramp[keep], level[keep], cmp[keep]
+    return {"time": time, "ramp": ramp, "vin": level, "cmp": cmp, "icomp": np.full_like(time, -45e-6)}
+
+
+def search_text(offset, vdd=1.8):
+    """What the bisection prints for an ideal comparator, with ngspice's other output around it."""
+    low, high = -0.015, 0.015
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for gap in (low, high):
+        lines.append(f"point {gap:g} {vdd if gap > offset else 0.0:g}")
+    for _ in range(conv_comp.BISECTIONS):
+        middle = (low + high) / 2
+        tripped = middle > offset
+        lines.append(f"point {middle:g} {vdd if tripped else 4.7e-9:g}")
+        low, high = (low, middle) if tripped else (middle, high)
+    lines.append(f"point {high - conv_comp.HEADROOM:g} 0")
+    return "\n".join(lines)
 
 
 def test_comparator_figures_known_answer():
-    offset, delay, current = conv_comp.figures(*comparator_tables(1.2e-3, 4e-9), 1.8)
-    assert offset == pytest.approx(1.2e-3, abs=1e-4)
+    delay, current = conv_comp.figures(1.2e-3, ramp_run(1.2e-3, 4e-9), 1.8)
     assert delay == pytest.approx(4e-9, abs=0.3e-9)
     assert current == pytest.approx(45e-6)
 
 
+def test_comparator_delay_follows_the_offset():
+    # an offset taken 1 mV too high reads the same edge 33 ns earlier at 30 mV/us
+    delay, _ = conv_comp.figures(2.2e-3, ramp_run(1.2e-3, 40e-9), 1.8)
+    assert delay == pytest.approx(40e-9 - 1e-3 / 3e4, abs=0.3e-9)
+
+
 def test_comparator_without_trip_has_no_delay():
-    assert conv_comp.figures(*comparator_tables(0.0, 0.0, trips=False), 1.8)[1] is None
-    assert conv_comp.figures(*comparator_tables(0.0, 0.0, held=True), 1.8)[1] is None
+    assert conv_comp.figures(0.0, ramp_run(0.0, 0.0, trips=False), 1.8)[0] is None
+    assert conv_comp.figures(0.0, ramp_run(0.0, 0.0, held=True), 1.8)[0] is None
+
+
+def test_search_points_give_the_offset():
+    for offset in (1.3e-3, -2.1e-3):
+        gaps, levels = zip(*conv_comp.search_points(search_text(offset)))
+        assert conv_measure.trip_offset(gaps, levels, 0.9) == pytest.approx(offset, abs=1e-6)
+
+
+def test_search_points_fail_when_missing_or_garbled():
+    text = search_text(1e-3)
+    with pytest.raises(MeasureError):
+        conv_comp.search_points("\n".join(text.splitlines()[:-2]))
+    with pytest.raises(MeasureError):
+        conv_comp.search_points(text.replace("point 0.015 1.8", "point 0.015 nan?"))
+    with pytest.raises(MeasureError):
+        conv_comp.search_points("")
 
 
 # ---- test mux --------------------------------------------------------------------------

@@ -69,30 +69,47 @@ def test_decay_tau_fails_without_a_decay():
 
 # ---- comparator -------------------------------------------------------------------
 
-def sweep(falling_vin, offset, vdd=1.8, ramp=0.07):
-    """CMP of an ideal sharp comparator with RAMP held and VIN swept."""
-    vin = np.linspace(ramp + 0.015, ramp - 0.015, 301) if falling_vin else np.linspace(ramp - 0.015, ramp + 0.015, 301)
-    cmp = np.where(ramp - vin > offset, vdd, 0.0)
-    return vin, np.full_like(vin, ramp), cmp
+def search(offset, vdd=1.8, count=19):
+    """RAMP less VIN and CMP of a comparator whose output rises 0.45 V/mV through VDD/2 at the offset."""
+    gaps = np.linspace(-0.015, 0.015, count)
+    return gaps, np.clip(vdd / 2 + 450 * (gaps - offset), 0.0, vdd)
 
 
-@pytest.mark.parametrize("falling_vin", [True, False])
-@pytest.mark.parametrize("offset", [2e-3, -1.5e-3])
-def test_static_offset_sign_and_value(falling_vin, offset):
-    vin, ramp, cmp = sweep(falling_vin, offset)
-    assert conv_measure.static_offset(vin, ramp, cmp, 0.9) == pytest.approx(offset, abs=1e-4)
+@pytest.mark.parametrize("offset", [2.2e-3, -1.4e-3])
+def test_trip_offset_sign_and_value(offset):
+    gaps, levels = search(offset)
+    assert conv_measure.trip_offset(gaps, levels, 0.9) == pytest.approx(offset, abs=1e-6)
 
 
-def test_static_offset_needs_exactly_one_crossing():
-    vin, ramp, cmp = sweep(True, 0.0)
+def test_trip_offset_interpolates_between_points():
+    assert conv_measure.trip_offset([0.0, 1e-3], [0.0, 1.8], 0.9) == pytest.approx(0.5e-3)
+    assert conv_measure.trip_offset([0.0, 1e-3], [0.4, 1.8], 0.9) == pytest.approx(0.5e-3 / 1.4)
+
+
+def test_trip_offset_takes_points_in_any_order():
+    gaps, levels = search(1.1e-3)
+    order = np.random.default_rng(3).permutation(gaps.size)
+    expected = conv_measure.trip_offset(gaps, levels, 0.9)
+    assert conv_measure.trip_offset(gaps[order], levels[order], 0.9) == pytest.approx(expected)
+    assert conv_measure.trip_offset(gaps[::-1], levels[::-1], 0.9) == pytest.approx(expected)
+
+
+def test_trip_offset_needs_one_rising_crossing():
+    gaps, levels = search(0.0)
     with pytest.raises(MeasureError):
-        conv_measure.static_offset(vin, ramp, np.zeros_like(cmp), 0.9)
-    chatter = cmp.copy()
-    chatter[10] = 1.8
+        conv_measure.trip_offset(gaps, np.zeros_like(levels), 0.9)
     with pytest.raises(MeasureError):
-        conv_measure.static_offset(vin, ramp, chatter, 0.9)
+        conv_measure.trip_offset(gaps, 1.8 - levels, 0.9)
+    chatter = levels.copy()
+    chatter[2] = 1.8
     with pytest.raises(MeasureError):
-        conv_measure.static_offset(vin[:-1], ramp, cmp, 0.9)
+        conv_measure.trip_offset(gaps, chatter, 0.9)
+    with pytest.raises(MeasureError):
+        conv_measure.trip_offset(gaps[:-1], levels, 0.9)
+    broken = levels.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        conv_measure.trip_offset(gaps, broken, 0.9)
 
 
 def test_trip_delay_known_answer():
