@@ -18,14 +18,15 @@ xtail2    TAIL2  IREF   VDD    VDD  sky130_fd_pr__pfet_01v8     w=10    l=1     
 * First stage
 * ---------------------------------------------------------------------------
 * lvt input pair, because a standard pfet pair leaves no tail headroom at ss
-* with 0.75 V common mode. W 20 L 1 runs at gm/ID 13 (tt) to 15 (ss) and
-* keeps the load on RAMP that the ramp's step and reset budgets assume. The
-* kit gives the lvt pfet 10.9 mV um of threshold mismatch, so this pair alone
-* has 3.4 mV of offset sigma. The resistor loads hold A and B near 0.23 V, so
-* the pair stays saturated with RAMP at V_R0 even at ff, and the stage gain
-* is about 3.
-xin1      A      RAMP   TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=20    l=1     ad=5.8    as=5.8    pd=40.58  ps=40.58
-xin2      B      VIN    TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=20    l=1     ad=5.8    as=5.8    pd=40.58  ps=40.58
+* with 0.75 V common mode. The kit gives the lvt pfet 10.9 mV um of threshold
+* mismatch, so the offset row needs about 90 um2 a side: W 60 L 1.5 gives
+* 1.6 mV of offset sigma from the pair, against 3.4 mV for the W 20 L 1 pair
+* of the first cut. Carrying the whole tail it sits at gm/ID 11 (ff) to
+* 15 (ss), with 0.30 V of VSD against a 0.17 V saturation voltage at ff and
+* RAMP at 0.05 V, so its gate capacitance does not jump as the ramp starts.
+* The pair adds about 85 fF to RAMP, which the ramp's C_R gives back.
+xin1      A      RAMP   TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=60    l=1.5   ad=17.4   as=17.4   pd=120.58 ps=120.58
+xin2      B      VIN    TAIL   VDD  sky130_fd_pr__pfet_01v8_lvt w=60    l=1.5   ad=17.4   as=17.4   pd=120.58 ps=120.58
 xra       A      VSS    VSS         sky130_fd_pr__res_high_po   w=1     l=60
 xrb       B      VSS    VSS         sky130_fd_pr__res_high_po   w=1     l=60
 

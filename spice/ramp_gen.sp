@@ -6,11 +6,18 @@
 * ---------------------------------------------------------------------------
 * Reference and cascode bias
 * ---------------------------------------------------------------------------
-* 13 parallel copies of the unit half (W 1, L 10) take the 2 uA, so a unit stack
-* (two halves in series) mirrors 2 uA / 26 = 77 nA. A reference of another length
-* missed the ratio by 1.8x, so only the unit device is used here.
-* gm/ID about 8 at L 10 (gmid_pfet_01v8_tt extrapolated), chosen for matching.
-xref     IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58 m=13 mult=13
+* One W 4 L 4 pfet and three hvt W 1 L 2.25 pfets share the 2 uA, which
+* sets the unit stack to 74 nA at tt. The hvt share of the current grows
+* with temperature and falls at the slow corner, so the unit current rises
+* 1.4 % at ss_1v62_m20C and falls 2.7 % at ff_1v98_85C. That works against
+* C_R's own spread (+11.8 % and -11.1 % with its junctions), which alone puts
+* U outside its row at both corners. The first cut's 13 unit halves moved the
+* unit current the other way (-2.3 % and +1.8 %).
+* Only the units' mismatch sets the segment ratios, so the reference is
+* small: 23 um2 of gate against the 130 um2 of the first cut. With the
+* smaller gate the line settles 0.3 us sooner after the wake.
+xref     IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=4     ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrefh    IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=2.25  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=3 mult=3
 
 * bias for the cascode gate, four units into an NMOS diode
 * xcd at W 0.42 L 8 sits about 0.15 V below the unit VSG so the stacks keep
@@ -112,12 +119,19 @@ xd3p3     DG3    SD2_3  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84  l=0.15  
 * ---------------------------------------------------------------------------
 * Ramp capacitor and reset
 * ---------------------------------------------------------------------------
-* C_R about 2.1 pF plus the comparator input gives U about 1.1 mV per clock.
-* (R_R0 + R_on) * C_R is 23 ns at tt and 27 ns at ss; a W 2 switch left
-* 0.15 U of the full ramp at the end of the reset at ss. The half-size dummy,
-* driven from the inverted RRST, takes back the channel charge that the
-* switch leaves on RAMP as it opens.
-xcr RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* C_R of 1.9 pF with the comparator input and the junction trim gives U of
+* 1.07 mV per clock at tt. (R_R0 + R_on) C is 22.7 ns at tt and 27.6 ns at
+* ss, where 8 clocks leave 0.085 U of a full ramp. A W 2 switch left 0.15 U.
+* The half-size dummy, driven from the inverted RRST, takes back the channel
+* charge that the switch leaves on RAMP as it opens.
+xcr       RAMP   VSS    sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
+
+* Junction trim on RAMP. The comparator's input capacitance grows near the
+* top of the ramp at ff, which bent the last segment ratio to 1.9895. The
+* drain junctions of these off nfets fall from 36 to 30 fF as RAMP rises
+* from 0.1 to 0.7 V (ff) and take part of that back. L 0.5 keeps their
+* leakage at 0.23 % of a unit at ff and 85 C.
+xjct      RAMP   VSS    VSS    VSS  sky130_fd_pr__nfet_01v8     w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58  m=9 mult=9
 xrst      RAMP   RRST   VR0    VSS  sky130_fd_pr__nfet_01v8     w=6     l=0.5   ad=1.74   as=1.74   pd=12.58  ps=12.58
 xrdum     RAMP   RRSTB  RAMP   VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.5   ad=0.87   as=0.87   pd=6.58   ps=6.58
 xrstn     RRSTB  RRST   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.25  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
