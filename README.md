@@ -38,25 +38,25 @@ Yosys's mapped netlist.
 The table below gives each row of the specification, and the project's own rows on the core and
 the converter, with the worst figure over the corners that the row names. Every figure comes from
 the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a clean clone of commit
-"Keep each finger's junctions on their own nets when the extraction's fingers are merged; layout
-follows the core schematic", on 8 cores. The channel rows simulate the extracted core (Magic, C
-only) with the schematic converter. The core, loops and converter block rows run on the blocks'
-schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No figure
-comes from a model, which is not built yet.
+"Converter second cut: wider comparator pair, ramp reference that tracks C_R, C_R re-sized; record
+the third core cut that was not adopted", on 8 cores. The channel rows simulate the extracted core
+(Magic, C only) with the schematic converter. The core, loops and converter block rows run on the
+blocks' schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No
+figure comes from a model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| accuracy (acc.err_db) | 1 dB | 2.13 dB | tt (0.91 to 2.13 dB) | extracted | missed |
-| accuracy_mismatch, 5 samples | 1 dB | 3.13 dB | tt sample 4 | extracted | missed |
+| accuracy (acc.err_db) | 1 dB | 1.058 dB | ss_1v62_m20C (0.44 dB at tt, 0.86 dB at ff) | extracted | missed |
+| accuracy_mismatch, 5 samples | 1 dB | 2.14 dB | tt sample 3 (three samples within 0.93 dB) | extracted | missed |
 | input_cap (cin.c_ff, on and off) | 40 fF | 10.4 fF | ss_1v62_m20C | extracted | met |
-| supply_ripple (ripple.dcode_lsb) | 1 LSB | 6 LSB | ff_1v98_85C (tt and ss timed out) | extracted | missed |
-| wake_time (top.t_valid_us) | 8 us | 10.2 us | every corner, a lower bound | extracted | missed |
-| test_current (idd.i_ma) | 1.0 mA | 0.709 mA | tt, with a named 35 uA logic allowance | extracted | met |
-| sleep_current (sleep.i_ua) | 2 uA | 16.8 uA | ff_1v98_85C | extracted | missed |
-| main_typical (top.err_db, -24 and -4 dBm) | 1 dB | below range / 0.27 dB | tt | extracted | missed |
-| main_corners (top.err_db, -14 dBm) | 1 dB | 3.5 dB or worse | every corner | extracted | missed |
+| supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt and ff_1v98_85C (1 LSB at ss) | extracted | missed |
+| wake_time (top.t_valid_us) | 8 us | 5.89 us | ss_1v62_m20C | extracted | met |
+| test_current (idd.i_ma) | 1.0 mA | 0.714 mA | tt, with a named 35 uA logic allowance | extracted | met |
+| sleep_current (sleep.i_ua) | 2 uA | 2.52 uA | ff_1v98_85C | extracted | missed |
+| main_typical (top.err_db, -24 and -4 dBm) | 1 dB | 0.13 dB | tt, -24 dBm | extracted | met |
+| main_corners (top.err_db, -14 dBm) | 1 dB | 0.43 dB | tt | extracted | met |
 | loop_stability (loops.pm_deg) | 45 deg | 77.2 deg | ff_1v98_85C | schematic | met |
-| startup (startup.t_bias_us) | 1.5 us | 2.91 us | ff_1v98_85C | extracted | missed |
+| startup (startup.t_bias_us) | 1.5 us | 1.28 us | ss_1v62_m20C | extracted | met |
 | logic_bench, logic_reset (rtl) | 0 | 0, 0 | RTL and mapped netlist | Icarus | met |
 | core class A (core.class_a_ua) | 280 to 500 uA | 353 to 484 uA | | schematic | met |
 | core current at -4 dBm | 0.7 mA | 0.670 mA | ff_1v98_85C | schematic | met |
@@ -69,28 +69,42 @@ comes from a model, which is not built yet.
 | F at ff | 2.4 | 0.92 | ff_1v98_85C | schematic and wiring | missed |
 | saturation margin at ss | 50 mV | -80.8 mV | ss_1v62_m20C | schematic | missed |
 | core error through the law | 0.3 dB | 0.58 dB | ss_1v62_m20C | schematic and wiring | missed |
-| ramp step U | 0.952 to 1.192 mV | 0.928 / 1.215 mV | ss / ff | schematic | missed |
-| segment ratios, corners | 0.5 % | 0.19 % | ff_1v98_85C | schematic | met |
-| segment ratios, 5 samples | 0.5 % | 1.12 % | tt sample 3 | schematic | missed |
-| ramp reset (tau, residual, leakage) | 30 ns, 0.1 U, 1 % | 27.8 ns, 0.092 U, 0.034 % | ss, ss, tt | schematic | met |
+| ramp step U | 0.952 to 1.192 mV | 0.973 to 1.165 mV | ss, ff | schematic | met |
+| segment ratios, corners | 0.5 % | 0.41 % | ff_1v98_85C | schematic | met |
+| segment ratios, 5 samples | 0.5 % | 1.65 % | tt sample 5 | schematic | missed |
+| ramp reset (tau, residual, leakage) | 30 ns, 0.1 U, 1 % | 27.6 ns, 0.085 U, 0.23 % | ss, ss, ff | schematic | met |
 | V_P less V_R0, corners and samples | 7 to 13 mV | 7.5 to 11.3 mV | | schematic | met |
-| comparator delay, common mode, offset, current | 5 ns, 3 modes, 3 mV, 60 uA | no value | conv_comp timed out at 10 minutes | schematic | open, see pending |
+| comparator delay, slow and fast slope | 5 ns | 4.88 ns, 3.90 ns | ss_1v62_m20C | schematic | met |
+| comparator common modes, current | 3 modes, 60 uA | 3 modes, 56.9 uA | ff_1v98_85C | schematic | met |
+| comparator offset, 5 samples | 3 mV sigma | 7.13 mV | tt | schematic | missed |
 | tmux R_on and off leakage | 5 kohm, 1 nA | 1.37 kohm, 0.20 nA | ss, ff | schematic | met |
-| comp_recovery, code_repeat | 187.5 ns, 1 | 58.4 ns, 1 | ff, ss | extracted | met |
-| reset_residual (top, forced runs) | 0.1 U | 2900 U | tt | extracted | missed, see pending |
-| pedestal, corners and samples | 2 to 18 mV | 23.5 to 46.4 mV | | extracted | missed |
+| comp_recovery, code_repeat | 187.5 ns, 1 | 46.7 ns, 0 | ss, every corner | extracted | met |
+| reset_residual (top, forced runs) | 0.1 U | 0.091 U | ss_1v62_m20C | extracted | met |
+| pedestal, corners and samples | 2 to 18 mV | 25.4 to 47.1 mV | | extracted | missed |
 | planted faults | caught | core_tail_gate by core_class_a_max, layout_missing_via1 by LVS | | | met |
 
 The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNOFF PASS: DRC clean
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
-The channel does not yet read within 1 dB. The repaired core holds its bias loops stable, its DC
-on X within Ib and its class-A current in range at every corner, but its gain k fell to 0.57 to
-0.70 V/V against the 1.5 to 2.2 V/V that the converter's range assumes, and the pedestal rose to
-23 to 46 mV. At -24 dBm DET is then one code above the no-RF code, which no calibration can read.
-C_X is three times its budget because the PMOS cascode that carries the whole class-A current sits
-on X, so the next core must feed the class-A DC below the cascode (the failure notes give the
-three attempts on each budget). Every open item is listed with its figure in `signoff/pending`.
+Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
+crossings`, recorded in `doc/crossings.md` with the blocks of the same commit). The comparator, the
+mux and the start-up held every row there. The ramp step left its range at both passives crossings
+(1.202 and 0.938 mV), the ramp's reset residual read 0.140 U at ff devices with high resistors and
+capacitors, and the core missed its budgets as at the signed-off corners. These cases are listed in
+`signoff/pending`.
+
+The channel reads -24, -14 and -4 dBm within 0.43 dB at every corner of the main rows, and the
+first code comes 5.89 us after TM. What is left is resolution at the low end. The core's gain k is
+0.6 V/V against the 1.5 to 2.2 V/V that the converter's step assumes, so -24 dBm lies one or two
+codes above the no-RF code, and the accuracy row misses by a code at ss and in two mismatch
+samples. A third core cut raised k to 1.6 to 1.9 V/V and cut C_X and g_X by a fifth, but its
+pedestal rose to 70 to 85 mV, and at ss and ff its no-RF code read above its -20 dBm code, so it was
+not adopted (failure notes). The next core must take the rectifier's quiescent lift off DET before
+its gain can rise. Every open item is listed with its figure in `signoff/pending`.
+
+Earlier runs reported much larger errors (2.1 dB at tt, a reset residual of 2900 U, 16.8 uA asleep).
+Those figures came from two ngspice options of the benches, latent-device bypass and output
+interpolation, which falsified the ramp and the saved waveforms. Both are off in every run now.
 
 ## 3 Tools and commands
 
@@ -107,30 +121,29 @@ The commands below build and check the IP.
 | `make test` | unit tests of the calibration, the bench measurements and the layout scripts, and the Icarus benches on the RTL and on the mapped netlist |
 | `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, core, loops, startup) |
 | `make layout` | the drawn core, its extraction and the merged netlist in `build/layout/` |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make tables` | gm/ID and inverter delay tables in `design/tables/` |
 
 `.ci/run` installs what it uses, runs `make test` and `make signoff`, and prints the pending list.
 
 ## 4 CPU time of the RF runs
 
-The table below gives the ngspice run time of the RF runs in that CI run, read from each run's
-own log. The runs shared the 8 cores with up to 17 other ngspice processes, so each time is about
-twice its CPU time alone. Every run skips latent devices (bypass), uses KLU and a 40 ps step while
-the tone is on, and simulates the core's merged extraction.
+The table below gives the ngspice time of the RF runs of the whole run named above, read from each
+run's own log. Each bench ran one ngspice process at a time. Every run uses KLU and a 40 ps step while the tone is on, skips no device, and
+simulates the core's merged extraction.
 
 | Run | Simulated | Time per us | Time |
 |---|---|---|---|
-| top, whole channel through one RF conversion (5 runs) | 6.0 us | 143 to 248 s | 14 to 25 min |
-| ripple, clean run (3 corners) | 6.0 us | 149 to 157 s | 15 to 16 min |
-| ripple, rippled runs stopped 6 clocks after the trip | 4.0 to 5.0 us | about 150 s | 10 to 13 min |
-| top and acc forced conversions, RF off, 1 ns step | 19 to 32 us | | 4.5 to 10 min |
+| top, whole channel through one RF conversion (5 runs) | 6.02 us | 33.5 to 42.5 s | 202 to 256 s |
+| ripple, clean run, stopped at the trip (3 corners) | 3.18 to 3.41 us | 44.5 to 45.9 s | 146 to 156 s |
+| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.37 to 3.60 us | 38.8 to 41.3 s | 131 to 148 s |
+| idd, whole channel at -4 dBm (tt) | 6 us | | about 4 min, from the file times |
+| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 3.4 to 4.5 s | 65 to 86 s |
 
-The sign-off step of the CI run took 56 minutes and the whole `.ci/run` 57 minutes, against the
-plan's 30, and every RF run is over its 6 minutes. Measured alone on short runs at tt, bypass cut
-the time per microsecond from 104 to 75 s, and the converter's DAC took more than half of what was
-left, which is why its groups are now simulated as `m=N mult=N` stacks (the failure notes give the
-runs). The rest of the remedy is fewer RF microseconds per bench.
+Every RF run stays within its 6 minutes. The sign-off step of `signoff/rms_monitor.toml` took 1144
+s, and the whole `.ci/run` took 20 minutes 27 seconds (user time 129 minutes). The earlier run of
+56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that swept 1500 DC
+points, and its bypass saved only 12 % (failure notes).
 
 ## 5 Layout
 

@@ -33,3 +33,14 @@ longest runs took 25, 20 and 16 minutes, were raised with it). The comparator be
 runs six transients a corner at about 4 CPU-minutes each at tt and over 10 at ss_1v62_m20C, so it
 cannot finish within its 10-minute time-out and its rows stay open. The remedy is the same as
 above: fewer RF microseconds, and a comparator bench that needs fewer and shorter runs.
+
+## Second whole run
+
+Three changes brought the sign-off step from 56 minutes to 19 (1144 s, whole `.ci/run` 20 minutes
+27 seconds). Every bench now runs one ngspice process at a time, because the sign-off already runs
+one bench per core and two processes per bench had put up to 18 on the 8 cores. The comparator
+bench bisects its trip point with operating points in place of a 1500-point DC sweep, which
+ngspice solved by gmin stepping at nearly every point. The clean ripple run stops at its trip.
+Bypass is off in every run, because it falsified the ramp (failure note on the simulator
+options), which costs about 12 % per run. One RF conversion of the top bench then takes 202 to
+256 s of ngspice time for 6.02 us, within the 6 minutes that a run may take.
