@@ -7,9 +7,9 @@ import re
 import numpy as np
 
 from core import bias, core_level, read_extracted
-from measure import MeasureError
+from measure import MeasureError, read_columns
 from rig import rf_source
-from spicerun import Conditions, bench_main, run
+from spicerun import Conditions, bench_main, cell_lines, run
 
 START_HZ = 1e3
 STOP_HZ = 1e12
@@ -88,28 +88,10 @@ def crossing_frequencies(frequency, gain):
 
 # ---- loop breaks ------------------------------------------------------------
 
-def cell_bodies(netlist_text):
-    """Lines of every subcircuit by name, with the file's line numbers."""
-    cells, name = {}, None
-    for number, line in enumerate(netlist_text.splitlines()):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            cells[name] = []
-        elif head == ".ends":
-            name = None
-        elif name:
-            cells[name].append(number)
-    return cells
-
-
 def find_loops(netlist_text):
     """(cell, instance, terminal, node) of every loop: each diode-connected MOS, then NAMED_LOOPS."""
     lines = netlist_text.splitlines()
-    cells = cell_bodies(netlist_text)
+    cells = cell_lines(lines)
     loops = []
     for cell in CELLS:
         if cell not in cells:
@@ -131,7 +113,7 @@ def open_loops(netlist_text, loops):
     """The netlist with each loop's terminal moved to its own node, joined back by a 0 V probe
     (load side positive) with a 0 A injection on the driving side."""
     lines = netlist_text.splitlines()
-    cells = cell_bodies(netlist_text)
+    cells = cell_lines(lines)
     for index, (cell, instance, terminal, node) in enumerate(loops):
         numbers = [n for n in cells[cell] if lines[n].split()[0].lower() == instance]
         if len(numbers) != 1:
@@ -216,14 +198,7 @@ def main():
 
 def read_complex(path, count):
     """Frequency and `count` complex vectors of an ngspice wrdata file of an AC sweep."""
-    if not path.exists():
-        raise MeasureError(f"{path}: no such sweep file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-    if data.shape[1] != 3 * count or data.shape[0] < 2:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {count} complex vectors")
+    data = read_columns(path, 3 * count)
     return [data[:, 0].astype(complex)] + [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 

@@ -18,17 +18,23 @@ def peak_volts(dbm):
     return math.sqrt(2 * SOURCE_OHMS * 10 ** (dbm / 10) / 1000)
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file, keyed by `names`, with the time as 'time'."""
+def read_columns(path, columns):
+    """The numbers of an ngspice wrdata file, which must hold `columns` columns and two rows or more."""
     path = pathlib.Path(path)
     if not path.exists():
-        raise MeasureError(f"{path}: no such waveform file")
+        raise MeasureError(f"{path}: no such file")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, expected {columns} columns")
+    return data
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file, keyed by `names`, with the time as 'time'."""
+    data = read_columns(path, 2 * len(names))
     table = {"time": data[:, 0]}
     table.update({name: data[:, 2 * k + 1] for k, name in enumerate(names)})
     return table

@@ -62,10 +62,10 @@ def flattened(path, seen=()):
     return "\n".join(lines)
 
 
-def subcircuits(netlist_text):
-    """{cell: [(instance, nets, model)]} of every subcircuit in a netlist, continuation lines joined."""
+def cell_lines(lines):
+    """{cell: [index]} of the body lines of every subcircuit in a list of netlist lines."""
     cells, name = {}, None
-    for line in netlist_text.replace("\n+", " ").splitlines():
+    for index, line in enumerate(lines):
         words = line.split()
         if not words:
             continue
@@ -75,10 +75,22 @@ def subcircuits(netlist_text):
             cells[name] = []
         elif head == ".ends":
             name = None
-        elif name and head.startswith("x"):
+        elif name:
+            cells[name].append(index)
+    return cells
+
+
+def subcircuits(netlist_text):
+    """{cell: [(instance, nets, model)]} of every subcircuit in a netlist, continuation lines joined."""
+    lines = netlist_text.replace("\n+", " ").splitlines()
+    cells = {}
+    for name, indices in cell_lines(lines).items():
+        cells[name] = []
+        for index in indices:
+            words = lines[index].split()
             plain = [word.lower() for word in words[1:] if "=" not in word]
-            if plain:
-                cells[name].append((head, plain[:-1], plain[-1]))
+            if words[0].lower().startswith("x") and plain:
+                cells[name].append((words[0].lower(), plain[:-1], plain[-1]))
     return cells
 
 
