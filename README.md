@@ -42,7 +42,9 @@ the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a c
 the third core cut that was not adopted", on 8 cores. The channel rows simulate the extracted core
 (Magic, C only) with the schematic converter. The core, loops and converter block rows run on the
 blocks' schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No
-figure comes from a model, which is not built yet.
+figure comes from a model, which is not built yet. A second whole run on the following commit,
+"Share one reader of subcircuit bodies and one reader of wrdata columns among the benches", which
+changed only bench code, gave the same figure on every row in 20 minutes 2 seconds.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -95,7 +97,7 @@ capacitors, and the core missed its budgets as at the signed-off corners. These 
 
 The channel reads -24, -14 and -4 dBm within 0.43 dB at every corner of the main rows, and the
 first code comes 5.89 us after TM. What is left is resolution at the low end. The core's gain k is
-0.6 V/V against the 1.5 to 2.2 V/V that the converter's step assumes, so -24 dBm lies one or two
+0.52 to 0.63 V/V against the 1.5 to 2.2 V/V that the converter's step assumes, so -24 dBm lies one or two
 codes above the no-RF code, and the accuracy row misses by a code at ss and in two mismatch
 samples. A third core cut raised k to 1.6 to 1.9 V/V and cut C_X and g_X by a fifth, but its
 pedestal rose to 70 to 85 mV, and at ss and ff its no-RF code read above its -20 dBm code, so it was

@@ -97,3 +97,16 @@ VSS. Pulling X and vgp to VDD instead moved the leakage into xmcgp and xpr and r
 3.0 uA (schematic). With xpsc and xpbc as standard pfets (W 0.84, L 0.15), the first path fell to
 0.29 uA and the sleep current to 0.824 uA analog and 1.679 uA in all at ff_1v98_85C (schematic
 core). That cascode's headroom at ss has not been checked.
+
+Two cuts with standard pfets for the cascode xpsc and its replica xpbc were run through the core
+bench at ss_1v62_m20C and the sleep bench at ff_1v98_85C (schematic core). Neither was adopted,
+because the higher threshold takes the DC source's drain room at ss.
+
+| Cascode and replica | Sleep, total at ff | Class A at ss | Flatness at ss | k at ss |
+|---|---|---|---|---|
+| lvt, W 1.33 L 0.35 (drawn core) | 2.52 uA | 353 uA | 5.95 % | 0.60 V/V |
+| standard, W 1.33 L 0.35 | 1.33 uA | 79 uA | 30.6 % | 0.22 V/V |
+| standard, W 0.84 L 0.15 | 1.67 uA | 208 uA | 12.3 % | 0.63 V/V |
+
+A sleep cut that holds the class-A current at ss needs a switch that opens the DC source's stack
+in sleep without standing in it while awake, or a core whose DC does not cross X.
