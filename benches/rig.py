@@ -14,6 +14,9 @@ CLOCK = 31.25e-9
 RF_HZ = 2.4e9
 TM_AT = 50e-9
 WAKE_CLOCKS = 189
+# the first reset starts on this clock after TM, and the count after its eight clocks
+FIRST_RESET_CLOCKS = 2 + 48
+COUNT_START_CLOCKS = FIRST_RESET_CLOCKS + 8
 CONVERSION_CLOCKS = 138
 RF_MAX_STEP = 40e-12
 NO_RF_MAX_STEP = 1e-9
@@ -144,7 +147,7 @@ def conversion_codes(conditions, table, count):
 def forced_run(conditions, name, levels):
     """The whole monitor with no RF and ATEST forced to each level in turn, one conversion each.
     Returns the run's table and the codes."""
-    first_reset = TM_AT + (2 + 48) * CLOCK
+    first_reset = TM_AT + FIRST_RESET_CLOCKS * CLOCK
     points = [(0.0, levels[0])]
     for n, level in enumerate(levels[1:], start=1):
         at = first_reset + n * CONVERSION_CLOCKS * CLOCK + 2 * CLOCK

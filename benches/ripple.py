@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 import math
 
-from rig import CLOCK, TM_AT, WAKE_CLOCKS, monitor
+from rig import CLOCK, COUNT_START_CLOCKS, TM_AT, WAKE_CLOCKS, monitor
 from spicerun import Conditions, bench_main, each
 from measure import MeasureError, first_crossing, rising_edges_between
 
@@ -12,8 +12,6 @@ PERIOD = 1e-6
 EDGE_LEAD = 3e-9
 POWER = -14
 AFTER_TRIP_CLOCKS = 6
-# the first reset ends, and the count starts, on this clock after TM
-COUNT_START_CLOCKS = 58
 
 
 def ripple_cases(t_trip):
