@@ -86,10 +86,10 @@ def plan(devices):
         # the devices at X run under them, which keeps tap columns out of the
         # spans of x and n.
         ["ptap", "vi.xmcr*", "vi.xm1r*", "vi.xrg", "vi.xcc", "~vi.xm1*", "ptap>", "vi.xmc*",
-         "rect.xnr", "rect.xmcgn", "rect.xmcgp", "rect.xpr", "vi.xpsc*", "vi.xpbc*", "<ntap"],
+         "rect.xnr", "rect.xmcgn", "rect.xmcgp", "rect.xpr", "vi.xpsc*", "vi.xpbc*", "vi.xpqc", "<ntap"],
         # DC source array, reference in the middle
         ["ntap", "dummy:vi.xps", "vi.xps*", "vi.xps*"]
-        + spread(devices, "vi.xpb", ["vi.xpa", "vi.xp0", "vi.xpc"])
+        + spread(devices, "vi.xpb", ["vi.xpa", "vi.xp0", "vi.xpsd", "vi.xpq", "vi.xpc"])
         + ["vi.xpbx?", "vi.xps*", "vi.xps*", "dummy:vi.xps", "ntap"],
         # rectifier pfet mirrors, common centroid, servo sense beside its diode
         ["ntap"] + centroid(devices, "rect.xmpd", "rect.xmpo", ["rect.xsn"]) + ["rect.xmpoc", "ntap"]
@@ -100,7 +100,8 @@ def plan(devices):
         ["ptap", "vi.xmin", "vi.xmsgn", "vi.xmsvg", "vi.xmsgc", "vi.xm1g",
          "vi.xncp", "vi.xmcg", "vi.xmt?", "rect.xmin", "rect.xmsgn", "rect.xmsgp",
          "rect.xmsgr", "rect.xmsw", "rect.xmst?", "rect.xncr", "rect.xncn", "rect.xnpc",
-         "rect.xngp", "ptap", "ntap", "vi.xmip", "vi.xmsir", "vi.xmscp",
+         "rect.xngp", "rect.xnc", "vi.xmsnq", "vi.xnq*", "vi.xnq2*", "ptap", "ntap", "vi.xmip",
+         "vi.xmsir", "vi.xmsrs", "vi.xmscp",
          "vi.xpcd", "rect.xmip", "rect.xmscp", "rect.xmsu",
          "rect.xmsz", "rect.xpxr", "rect.xpgn", "rect.xmpb", "rect.xmpc",
          "rect.xpcd", "ntap"],

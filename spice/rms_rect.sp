@@ -59,16 +59,16 @@ xmcgn u vgn x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 
 xmcgp w vgp x vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---------------------------------------------------------------------------
-* negative half, PMOS mirror 7:2 into DET
+* negative half, PMOS mirror 7:4 into DET
 * ---------------------------------------------------------------------------
 * gm/ID 10 at L 1 for the mean current, gmid_pfet_01v8_lvt_tt
 xmpd u u vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=7 mult=7
-xmpo pb u vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
+xmpo pb u vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
 xmpoc det vcpr pb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcu u vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---------------------------------------------------------------------------
-* positive half, NMOS mirror 7:2 then PMOS mirror 1:1 into DET
+* positive half, NMOS mirror 7:2 then PMOS mirror 1:2 into DET
 * ---------------------------------------------------------------------------
 * gm/ID 12 at L 1, gmid_nfet_01v8_lvt_tt
 xmnd w w vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
@@ -78,8 +78,18 @@ xcw w vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gm/ID 10 at L 1, gmid_pfet_01v8_lvt_tt
 xmpz z z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
-xmpzo pzo z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
+xmpzo pzo z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
 xmpzoc det vcpr pzo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* quiescent offset sink
+* ---------------------------------------------------------------------------
+* Both halves reach DET at 4/7, which doubles k and the quiescent lift
+* together. A 0.6 copy of the gnr reference takes about 1.7 uA back out of
+* DET, so the no-RF conversion stays in the ramp's first segment at ff and
+* clear of code 0 at ss. gm/ID 21 at L 1 keeps it saturated at the 0.1 V
+* that DET reaches at ss.
+xnc det gnr vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.78 ps=15.78
 
 * ---------------------------------------------------------------------------
 * DC servo sense, In/7 against Ip/7

@@ -13,18 +13,35 @@ xmscp vcp  pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmsgn gn   pdb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsvg vg   pdb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsgc vgc  pdb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsrs irs  pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsnq nq   pdb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * reference, 10 uA per unit
 * ---------------------------------------------------------------------------
-* gm/ID 9 at L 0.5, gmid_pfet_01v8_lvt_tt. The lvt unit leaves the DC source
-* and the replica units about 0.25 V of drain room at ss, where the standard
-* unit's 1.2 V gate put the cascode-gate unit into triode.
+* gm/ID 9 at L 0.5, gmid_pfet_01v8_lvt_tt. The lvt unit leaves the replica
+* units about 0.25 V of drain room at ss, where the standard unit's 1.2 V
+* gate put the cascode-gate unit into triode.
 xp0  iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpa  vg   iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb  pbr  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 mult=6
 xpc  vgc  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpbx pbr  iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpq  pq   iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* standard-pfet reference of the DC source and its tail replica, 9 uA
+* The DC source stack leaked 1.05 uA of the sleep current at ff and 85 C as
+* lvt units at zero gate drive. Standard units leak about a thousandth of
+* that and need no more drain room, so the source and the replica branch
+* that sets the tail copy their own standard diode. gm/ID 20 at L 1 on the
+* nfet turn-around, gmid_nfet_01v8_tt. xpq shares the DC source cascode's
+* gate, so it copies xp0 at the drain voltage of the source units.
+xpqc nq   vcp  pq  vdd sky130_fd_pr__pfet_01v8_lvt w=1.33 l=0.35 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+* Nine units of ten set the DC source 10 % under xp0's copy, which keeps the
+* class-A current under 500 uA at ff.
+xnq  nq   nq   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=10 mult=10
+xnq2 irs  nq   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=9 mult=9
+xpsd irs  irs  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb  pbr  irs  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 mult=6
+xpbx pbr  irs  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * gate bias V_G, source level 10 uA * R_S
 xm1g vg vg vsr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,7 +108,7 @@ xmc x vgc n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * ---------------------------------------------------------------------------
 * DC source at X, 48 x reference
 * ---------------------------------------------------------------------------
-xps f iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=48 mult=48
+xps f irs vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=48 mult=48
 
 * cascode, sixteen copies of the replica unit xpbc, because the replica and
 * this cascode set the DC source's drain voltage and must share their width
