@@ -18,14 +18,16 @@ decoded fine value x and the tone's amplitude A.
                                                                               +-> CODE[6:0], VALID
 ```
 
-The detector core (`rms_core`: `rms_vi`, `rms_rect`, `rms_filt`) is a capacitively coupled
-common-source stage with a bypassed current-source degeneration and a cascode onto node X, a
-complementary common-gate pair at X biased by one nfet and one pfet replica, and a res_high_po /
-cap_mim_m3_1 filter. A slow servo (TRIM) compares copies of the pair's two mirror currents and
-trims the stage's tail, so that no DC is left on X. The core is drawn (`layout/rms_core.py`), and
-every channel bench simulates its extraction. The converter's ramp current doubles every 16 counts
-above count 64 (the segmented ramp), so the step stays near 3 % of the reading at high power and
-fine at low power. Codes are decoded to the middle of their step before calibration.
+The detector core (`rms_core`: `rms_vi`, `rms_rect`, `rms_filt`) is a capacitively coupled common-
+source stage with a bypassed current-source degeneration and a cascode onto node X, a complementary
+common-gate pair at X biased by one nfet and one pfet replica, mirrors that carry 4/7 of each half's
+current into DET less a fixed offset sink, and a res_high_po / cap_mim_m3_1 filter. The DC source at
+X is made of standard pfets, which leak little in sleep. A slow servo (TRIM) compares copies of the
+pair's two mirror currents and trims the stage's tail, so that no DC is left on X. The core is drawn
+(`layout/rms_core.py`), and every channel bench simulates its extraction. The converter's ramp
+current doubles every 16 counts above count 64 (the segmented ramp), so the step stays near 3 % of
+the reading at high power and fine at low power. Codes are decoded to the middle of their step
+before calibration.
 
 In ngspice the conversion logic runs as XSPICE gates that `flow/xspice_logic.py` maps from
 `rtl/rms_ctrl.sv` with Yosys, behind kit hd cells at transistor level on every crossing into the
@@ -38,39 +40,37 @@ Yosys's mapped netlist.
 The table below gives each row of the specification, and the project's own rows on the core and
 the converter, with the worst figure over the corners that the row names. Every figure comes from
 the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a clean clone of commit
-"Converter second cut: wider comparator pair, ramp reference that tracks C_R, C_R re-sized; record
-the third core cut that was not adopted", on 8 cores. The channel rows simulate the extracted core
-(Magic, C only) with the schematic converter. The core, loops and converter block rows run on the
-blocks' schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No
-figure comes from a model, which is not built yet. A second whole run on the following commit,
-"Share one reader of subcircuit bodies and one reader of wrdata columns among the benches", which
-changed only bench code, gave the same figure on every row in 20 minutes 2 seconds.
+"Pending list for the new core; record the supply ripple diagnosis and its first attempt", on 8
+cores, which took 19 minutes 52 seconds. The channel rows simulate the extracted core (Magic, C
+only) with the schematic converter. The core, loops and converter block rows run on the blocks'
+schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No figure
+comes from a model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| accuracy (acc.err_db) | 1 dB | 1.058 dB | ss_1v62_m20C (0.44 dB at tt, 0.86 dB at ff) | extracted | missed |
-| accuracy_mismatch, 5 samples | 1 dB | 2.14 dB | tt sample 3 (three samples within 0.93 dB) | extracted | missed |
+| accuracy (acc.err_db) | 1 dB | 0.578 dB | ff_1v98_85C (0.33 dB at the best corner) | extracted | met |
+| accuracy_mismatch, 5 samples | 1 dB | 0.595 dB | tt sample 2 (0.37 to 0.60 dB) | extracted | met |
 | input_cap (cin.c_ff, on and off) | 40 fF | 10.4 fF | ss_1v62_m20C | extracted | met |
-| supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt and ff_1v98_85C (1 LSB at ss) | extracted | missed |
+| supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt (1 LSB at ss and ff) | extracted | missed |
 | wake_time (top.t_valid_us) | 8 us | 5.89 us | ss_1v62_m20C | extracted | met |
-| test_current (idd.i_ma) | 1.0 mA | 0.714 mA | tt, with a named 35 uA logic allowance | extracted | met |
-| sleep_current (sleep.i_ua) | 2 uA | 2.52 uA | ff_1v98_85C | extracted | missed |
-| main_typical (top.err_db, -24 and -4 dBm) | 1 dB | 0.13 dB | tt, -24 dBm | extracted | met |
-| main_corners (top.err_db, -14 dBm) | 1 dB | 0.43 dB | tt | extracted | met |
-| loop_stability (loops.pm_deg) | 45 deg | 77.2 deg | ff_1v98_85C | schematic | met |
-| startup (startup.t_bias_us) | 1.5 us | 1.28 us | ss_1v62_m20C | extracted | met |
+| test_current (idd.i_ma) | 1.0 mA | 0.715 mA | tt, with a named 35 uA logic allowance | extracted | met |
+| sleep_current (sleep.i_ua) | 2 uA | 1.37 uA | ff_1v98_85C | extracted | met |
+| main_typical (top.err_db, -24 and -4 dBm) | 1 dB | 0.36 dB | tt, -24 dBm | extracted | met |
+| main_corners (top.err_db, -14 dBm) | 1 dB | 0.58 dB | ff_1v98_85C | extracted | met |
+| loop_stability (loops.pm_deg) | 45 deg | 73.9 deg | ss_1v62_m20C | schematic | met |
+| startup (startup.t_bias_us) | 1.5 us | 1.22 us | ss_1v62_m20C | extracted | met |
 | logic_bench, logic_reset (rtl) | 0 | 0, 0 | RTL and mapped netlist | Icarus | met |
-| core class A (core.class_a_ua) | 280 to 500 uA | 353 to 484 uA | | schematic | met |
-| core current at -4 dBm | 0.7 mA | 0.670 mA | ff_1v98_85C | schematic | met |
-| core gain flatness | 3 % | 5.95 % | ss_1v62_m20C | schematic | missed |
+| core class A (core.class_a_ua) | 280 to 500 uA | 312 to 475 uA | | schematic | met |
+| core current at -4 dBm | 0.7 mA | 0.695 mA | ff_1v98_85C | schematic | met |
+| core gain flatness | 3 % | 6.99 % | ss_1v62_m20C | schematic | missed |
 | C_X (with the drawn wiring) | 16 fF | 48.7 fF | ff_1v98_85C | schematic and wiring | missed |
-| g_X | 60 uS | 299 uS | ff_1v98_85C | schematic and wiring | missed |
-| DC on X, corners and 5 samples | 1 Ib | 0.74 Ib | tt sample 4 | schematic | met |
-| Ib, corners | 3 to 5 uA | 1.80 to 5.68 uA | ss, ff | schematic | missed |
-| Ib, 5 samples | 3 to 5 uA | 2.43 to 6.17 uA | tt | schematic | missed |
+| g_X | 60 uS | 304 uS | ff_1v98_85C | schematic and wiring | missed |
+| DC on X, corners and 5 samples | 1 Ib | 0.38 Ib | ss_1v62_m20C | schematic | met |
+| Ib, corners | 3 to 5 uA | 1.83 to 5.57 uA | ss, ff | schematic | missed |
+| Ib, 5 samples | 3 to 5 uA | 2.88 to 4.73 uA | tt (low end missed) | schematic | missed |
 | F at ff | 2.4 | 0.92 | ff_1v98_85C | schematic and wiring | missed |
-| saturation margin at ss | 50 mV | -80.8 mV | ss_1v62_m20C | schematic | missed |
-| core error through the law | 0.3 dB | 0.58 dB | ss_1v62_m20C | schematic and wiring | missed |
+| saturation margin at ss | 50 mV | -81.9 mV | ss_1v62_m20C | schematic | missed |
+| core error through the law | 0.3 dB | 0.60 dB | ss_1v62_m20C | schematic and wiring | missed |
 | ramp step U | 0.952 to 1.192 mV | 0.973 to 1.165 mV | ss, ff | schematic | met |
 | segment ratios, corners | 0.5 % | 0.41 % | ff_1v98_85C | schematic | met |
 | segment ratios, 5 samples | 0.5 % | 1.65 % | tt sample 5 | schematic | missed |
@@ -80,29 +80,30 @@ changed only bench code, gave the same figure on every row in 20 minutes 2 secon
 | comparator common modes, current | 3 modes, 60 uA | 3 modes, 56.9 uA | ff_1v98_85C | schematic | met |
 | comparator offset, 5 samples | 3 mV sigma | 7.13 mV | tt | schematic | missed |
 | tmux R_on and off leakage | 5 kohm, 1 nA | 1.37 kohm, 0.20 nA | ss, ff | schematic | met |
-| comp_recovery, code_repeat | 187.5 ns, 1 | 46.7 ns, 0 | ss, every corner | extracted | met |
-| reset_residual (top, forced runs) | 0.1 U | 0.091 U | ss_1v62_m20C | extracted | met |
-| pedestal, corners and samples | 2 to 18 mV | 25.4 to 47.1 mV | | extracted | missed |
+| comp_recovery, code_repeat | 187.5 ns, 1 | 32.6 ns, 0 | ss, every corner | extracted | met |
+| reset_residual (top, forced runs) | 0.1 U | 0.087 U | ss_1v62_m20C | extracted | met |
+| pedestal, corners and samples | 2 to 18 mV | 13.7 to 48.3 mV | ss, ff | extracted | missed |
 | planted faults | caught | core_tail_gate by core_class_a_max, layout_missing_via1 by LVS | | | met |
 
 The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNOFF PASS: DRC clean
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
-crossings`, recorded in `doc/crossings.md` with the blocks of the same commit). The comparator, the
+crossings`, recorded in `doc/crossings.md`). The record was made before the core's standard-pfet DC
+source and 4/7 mirrors, and the core's crossings have not been run again since. The comparator, the
 mux and the start-up held every row there. The ramp step left its range at both passives crossings
 (1.202 and 0.938 mV), the ramp's reset residual read 0.140 U at ff devices with high resistors and
 capacitors, and the core missed its budgets as at the signed-off corners. These cases are listed in
 `signoff/pending`.
 
-The channel reads -24, -14 and -4 dBm within 0.43 dB at every corner of the main rows, and the
-first code comes 5.89 us after TM. What is left is resolution at the low end. The core's gain k is
-0.52 to 0.63 V/V against the 1.5 to 2.2 V/V that the converter's step assumes, so -24 dBm lies one or two
-codes above the no-RF code, and the accuracy row misses by a code at ss and in two mismatch
-samples. A third core cut raised k to 1.6 to 1.9 V/V and cut C_X and g_X by a fifth, but its
-pedestal rose to 70 to 85 mV, and at ss and ff its no-RF code read above its -20 dBm code, so it was
-not adopted (failure notes). The next core must take the rectifier's quiescent lift off DET before
-its gain can rise. Every open item is listed with its figure in `signoff/pending`.
+The channel reads every power from -24 to -4 dBm within the accuracy row at every corner and in
+every mismatch sample, and the first code comes 5.89 us after TM. The rectifier's mirrors now run
+at 4/7, which doubles k to 1.0 to 1.1 V/V in the core bench, and a fixed sink takes part of the
+doubled quiescent lift back out of DET, so the no-RF code stays in the ramp's first segment. The
+pedestal still spreads with the pair's quiescent current (about 14 mV at ss to 48 mV at ff), and
+the core's own budgets at node X (C_X, g_X, F, flatness, saturation margin, Ib) are missed as
+before (failure notes). The supply ripple moves the code by 2 LSB. Every open item is listed with
+its figure in `signoff/pending`.
 
 Earlier runs reported much larger errors (2.1 dB at tt, a reset residual of 2900 U, 16.8 uA asleep).
 Those figures came from two ngspice options of the benches, latent-device bypass and output
@@ -136,14 +137,14 @@ simulates the core's merged extraction.
 
 | Run | Simulated | Time per us | Time |
 |---|---|---|---|
-| top, whole channel through one RF conversion (5 runs) | 6.02 us | 33.5 to 42.5 s | 202 to 256 s |
-| ripple, clean run, stopped at the trip (3 corners) | 3.18 to 3.41 us | 44.5 to 45.9 s | 146 to 156 s |
-| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.37 to 3.60 us | 38.8 to 41.3 s | 131 to 148 s |
+| top, whole channel through one RF conversion (5 runs) | 6.02 us | 32.6 to 40.1 s | 196 to 241 s |
+| ripple, clean run, stopped at the trip (3 corners) | 3.27 to 3.85 us | 36.1 to 37.4 s | 122 to 142 s |
+| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.45 to 4.04 us | 39.9 to 40.8 s | 138 to 164 s |
 | idd, whole channel at -4 dBm (tt) | 6 us | | about 4 min, from the file times |
-| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 3.4 to 4.5 s | 65 to 86 s |
+| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 3.4 to 4.5 s | 65 to 85 s |
 
-Every RF run stays within its 6 minutes. The sign-off step of `signoff/rms_monitor.toml` took 1144
-s, and the whole `.ci/run` took 20 minutes 27 seconds (user time 129 minutes). The earlier run of
+Every RF run stays within its 6 minutes. The spec step of `signoff/rms_monitor.toml` took 1122 s,
+and the whole `.ci/run` took 19 minutes 52 seconds (user time 125 minutes). The earlier run of
 56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that swept 1500 DC
 points, and its bypass saved only 12 % (failure notes).
 
@@ -153,10 +154,10 @@ The detector core is drawn by `layout/rms_core.py` with gdstk from the core's sc
 sizes and copy counts it reads. The common-gate pair sits beside its two replicas, the tail and
 the DC source arrays have their replicas in the middle and a dummy at each end, the rectifier's
 mirrors are common-centroid with dummies, and R_f's five segments have a dummy at each end. The
-cell is 120.70 x 192.94 um (23,288 um2). Magic and KLayout find no DRC error, netgen matches the
+cell is 126.08 x 197.84 um (24,943 um2). Magic and KLayout find no DRC error, netgen matches the
 layout to the schematic, and the extraction is C only. The channel's benches simulate Magic's
 extraction with the parallel fingers of each device merged by `layout/merge.py` into one
-`m=N mult=N` instance, because the 214 separate fingers doubled the CPU time of every RF run.
+`m=N mult=N` instance, because the 214 separate fingers of an earlier cut doubled the CPU time of every RF run (280 fingers in this cut).
 
 ![rms_core layout](doc/rms_core_layout.png)
 
