@@ -18,16 +18,16 @@ decoded fine value x and the tone's amplitude A.
                                                                               +-> CODE[6:0], VALID
 ```
 
-The detector core (`rms_core`: `rms_vi`, `rms_rect`, `rms_filt`) is a capacitively coupled common-
-source stage with a bypassed current-source degeneration and a cascode onto node X, a complementary
-common-gate pair at X biased by one nfet and one pfet replica, mirrors that carry 4/7 of each half's
-current into DET less a fixed offset sink, and a res_high_po / cap_mim_m3_1 filter. The DC source at
-X is made of standard pfets, which leak little in sleep. A slow servo (TRIM) compares copies of the
-pair's two mirror currents and trims the stage's tail, so that no DC is left on X. The core is drawn
-(`layout/rms_core.py`), and every channel bench simulates its extraction. The converter's ramp
-current doubles every 16 counts above count 64 (the segmented ramp), so the step stays near 3 % of
-the reading at high power and fine at low power. Codes are decoded to the middle of their step
-before calibration.
+The detector core (`rms_core`: `rms_vi`, `rms_rect`, `rms_filt`) is a capacitively coupled
+common-source stage with a bypassed current-source degeneration and a cascode onto node X, a
+complementary common-gate pair at X biased by one nfet and one pfet replica, mirrors that carry 4/7
+of each half's current into DET less a fixed offset sink, and a res_high_po / cap_mim_m3_1 filter.
+The DC source at X is made of standard pfets, which leak little in sleep. A slow servo (TRIM)
+compares copies of the pair's two mirror currents and trims the stage's tail, so that no DC is left
+on X. The core is drawn (`layout/rms_core.py`), and every channel bench simulates its extraction.
+The converter's ramp current doubles every 16 counts above count 64 (the segmented ramp), so the
+step stays near 3 % of the reading at high power and fine at low power. Codes are decoded to the
+middle of their step before calibration.
 
 In ngspice the conversion logic runs as XSPICE gates that `flow/xspice_logic.py` maps from
 `rtl/rms_ctrl.sv` with Yosys, behind kit hd cells at transistor level on every crossing into the
