@@ -89,11 +89,12 @@ The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNO
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
-crossings`, recorded in `doc/crossings.md`). The record was made before the core's standard-pfet DC
-source and 4/7 mirrors, and the core's crossings have not been run again since. The comparator, the
+crossings`, recorded in `doc/crossings.md` with the blocks of the commit named above). The comparator, the
 mux and the start-up held every row there. The ramp step left its range at both passives crossings
 (1.202 and 0.938 mV), the ramp's reset residual read 0.140 U at ff devices with high resistors and
-capacitors, and the core missed its budgets as at the signed-off corners. These cases are listed in
+capacitors, and the core missed its budgets as at the signed-off corners. At ff devices with high
+resistors and capacitors the core also drew 0.705 mA at -4 dBm against 0.7 mA, because its
+standard-pfet DC source rises to 488 uA there. These cases are listed in
 `signoff/pending`.
 
 The channel reads every power from -24 to -4 dBm within the accuracy row at every corner and in

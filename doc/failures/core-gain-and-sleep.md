@@ -30,7 +30,8 @@ corners, schematic).
 The standard source spreads more over the corners than the lvt one (312 to 475 uA against 353 to
 484 uA), so the class-A current at ss falls and the gain flatness at ss rises from 5.95 to 6.99 %
 once ff is held under 500 uA and 0.7 mA. The sleep current is met, and the flatness row was
-missed before.
+missed before. At the crossing of ff devices with high resistors and capacitors the source
+reaches 488 uA and the core 0.705 mA at -4 dBm, just over its 0.7 mA (crossings record).
 
 ## 2 Gain and the converter's fine codes
 
