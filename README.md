@@ -89,13 +89,12 @@ The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNO
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
-crossings`, recorded in `doc/crossings.md` with the blocks of the commit named above). The comparator, the
-mux and the start-up held every row there. The ramp step left its range at both passives crossings
-(1.202 and 0.938 mV), the ramp's reset residual read 0.140 U at ff devices with high resistors and
-capacitors, and the core missed its budgets as at the signed-off corners. At ff devices with high
-resistors and capacitors the core also drew 0.705 mA at -4 dBm against 0.7 mA, because its
-standard-pfet DC source rises to 488 uA there. These cases are listed in
-`signoff/pending`.
+crossings`, recorded in `doc/crossings.md` with the blocks of the commit named above). The
+comparator, the mux and the start-up held every row there. The ramp step left its range at both
+passives crossings (1.202 and 0.938 mV), and the core missed its budgets as at the signed-off
+corners. At ff devices with high resistors and capacitors the ramp's reset residual read 0.140 U,
+and the core drew 0.705 mA at -4 dBm against 0.7 mA, because its standard-pfet DC source rises to
+488 uA there. These cases are listed in `signoff/pending`.
 
 The channel reads every power from -24 to -4 dBm within the accuracy row at every corner and in
 every mismatch sample, and the first code comes 5.89 us after TM. The rectifier's mirrors now run
@@ -151,14 +150,15 @@ points, and its bypass saved only 12 % (failure notes).
 
 ## 5 Layout
 
-The detector core is drawn by `layout/rms_core.py` with gdstk from the core's schematic, whose
-sizes and copy counts it reads. The common-gate pair sits beside its two replicas, the tail and
-the DC source arrays have their replicas in the middle and a dummy at each end, the rectifier's
-mirrors are common-centroid with dummies, and R_f's five segments have a dummy at each end. The
-cell is 126.08 x 197.84 um (24,943 um2). Magic and KLayout find no DRC error, netgen matches the
-layout to the schematic, and the extraction is C only. The channel's benches simulate Magic's
-extraction with the parallel fingers of each device merged by `layout/merge.py` into one
-`m=N mult=N` instance, because the 214 separate fingers of an earlier cut doubled the CPU time of every RF run (280 fingers in this cut).
+The detector core is drawn by `layout/rms_core.py` with gdstk from the core's schematic, whose sizes
+and copy counts it reads. The common-gate pair sits beside its two replicas, the tail and the DC
+source arrays have their replicas in the middle and a dummy at each end, the rectifier's mirrors are
+common-centroid with dummies, and R_f's five segments have a dummy at each end. The cell is 126.08 x
+197.84 um (24,943 um2). Magic and KLayout find no DRC error, netgen matches the layout to the
+schematic, and the extraction is C only. The channel's benches simulate Magic's extraction with the
+parallel fingers of each device merged by `layout/merge.py` into one `m=N mult=N` instance, because
+the 214 separate fingers of an earlier cut doubled the CPU time of every RF run (280 fingers in this
+cut).
 
 ![rms_core layout](doc/rms_core_layout.png)
 
