@@ -5,11 +5,11 @@ CONFIG  ?= signoff/rms_monitor.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 CORNERS  = tt ss_1v62_m20C ff_1v98_85C
-BENCHES  = acc cin ripple top idd sleep psrr rtl core loops startup
+BENCHES  = acc cin ripple top idd sleep psrr rtl flow core loops startup
 
 GATES    = build/rtl/rms_ctrl_gates.sp
 
-.PHONY: all rtl layout tables test unit rtl-test signoff lock pending crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl flow layout tables test unit rtl-test signoff lock pending crossings clean $(addprefix bench-,$(BENCHES))
 
 all: rtl
 
@@ -20,6 +20,13 @@ rtl: $(GATES)
 $(GATES): rtl/rms_ctrl.sv flow/xspice_logic.py
 	mkdir -p build/rtl
 	$(PYTHON) flow/xspice_logic.py -o $@
+
+# ---- OpenROAD flow -----------------------------------------------------------
+# The logic is routed in build/flow, and its netlist and parasitics are written
+# into flow/, where flow/logic_leakage.py and flow/logic_power.py read them.
+flow:
+	bash flow/run_flow.sh build/flow
+	$(PYTHON) flow/flow_report.py build/flow --update
 
 # ---- layout ------------------------------------------------------------------
 # Magic's extraction of the drawn core, with its parallel fingers merged, is the

@@ -5,8 +5,9 @@
 .include soc_ibias.sp
 .include ../spice/rms_monitor.sp
 
-* The logic core's own switching current is a named allowance of 35 uA at
-* 32 MHz. Its interface cells and the XSPICE gates' loads are simulated.
+* The logic core's own current comes from its routed netlist and Liberty,
+* added by idd_logic.py. Its interface cells and the XSPICE gates' loads are
+* simulated here.
 .param clock = 31.25n
 .option klu
 
@@ -53,10 +54,6 @@ let tstart = tcount - 8*31.25n
 let tend = tcount + 130*31.25n
 meas tran isup avg i(vsup) from=$&tstart to=$&tend
 let analog_ma = -isup*1e3
-let logic_allowance_ma = 0.035
-let i_ma = analog_ma + logic_allowance_ma
 echo "analog_ma = $&analog_ma"
-echo "logic_allowance_ma = $&logic_allowance_ma"
-echo "i_ma = $&i_ma"
 .endc
 .end

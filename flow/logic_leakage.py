@@ -1,20 +1,17 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# logic_leakage.py : library leakage of the synthesised control logic
+# logic_leakage.py : library leakage of the routed control logic
 # ---------------------------------------------------------------------------
-import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import tempfile
+from collections import Counter
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBERTY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lib",
                        "sky130_fd_sc_hd__ff_100C_1v95.lib")
-SOURCES = [ROOT / "rtl" / "rms_ctrl.sv"]
-TOP = "rms_ctrl"
+NETLIST = ROOT / "flow" / "rms_ctrl_final.v"
 
 
 class LeakageError(ValueError):
@@ -47,31 +44,28 @@ def total_leakage_ua(counts, leakage_nw, volts):
     return sum(count * leakage_nw[name] for name, count in counts.items()) / volts / 1000
 
 
-def synthesised_cells(liberty):
-    """Cell counts of the logic mapped on the library, from Yosys."""
-    with tempfile.TemporaryDirectory(dir="/tmp") as folder:
-        report = pathlib.Path(folder, "stat.json")
-        script = "; ".join([
-            "read_slang " + " ".join(map(str, SOURCES)), f"synth -top {TOP}",
-            f"dfflibmap -liberty {liberty}", f"abc -liberty {liberty}", "opt_clean",
-            f"tee -q -o {report} stat -json"])
-        done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, env=os.environ | {"TMPDIR": "/tmp"})
-        if done.returncode or not report.exists():
-            raise LeakageError(f"yosys failed: {done.stderr[-800:] or done.stdout[-800:]}")
-        data = json.loads(report.read_text())
-    cells = data.get("modules", {}).get(f"\\{TOP}", {}).get("num_cells_by_type", {})
-    counts = {name: int(count) for name, count in cells.items()}
-    if not counts or any(not name.startswith("sky130_fd_sc_hd__") for name in counts):
-        raise LeakageError(f"the synthesised logic holds unmapped cells: {sorted(counts)}")
-    return counts
+def netlist_cells(text):
+    """Cell counts of a flat netlist on the kit's hd library.
+
+    The flow writes the netlist without taps and fill, which hold no transistors."""
+    counts = Counter(re.findall(r"(?m)^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", text))
+    if not counts:
+        raise LeakageError("the netlist holds no kit cell")
+    other = re.findall(r"(?m)^\s*(?!sky130_fd_sc_hd__)([A-Za-z_]\w*)\s+[\\A-Za-z_]\S*\s*\(", text)
+    other = sorted(set(other) - {"module", "input", "output", "inout", "wire", "assign"})
+    if other:
+        raise LeakageError(f"the netlist holds cells that are not in the library: {other}")
+    return dict(counts)
 
 
 def main():
     text = LIBERTY.read_text()
     volts = float(re.search(r"nom_voltage\s*:\s*([0-9.]+)", text)[1])
-    counts = synthesised_cells(LIBERTY)
+    if not NETLIST.is_file():
+        raise LeakageError(f"missing {NETLIST}: run make flow")
+    counts = netlist_cells(NETLIST.read_text())
     leakage = cell_leakage_nw(text, counts)
-    print(f"* {sum(counts.values())} cells from {LIBERTY.name}")
+    print(f"* {sum(counts.values())} cells of the routed netlist {NETLIST.relative_to(ROOT)}, leakage from {LIBERTY.name}")
     print(f"logic_leakage_ua = {total_leakage_ua(counts, leakage, volts):.4f}")
 
 

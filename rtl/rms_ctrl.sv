@@ -32,6 +32,12 @@ module rms_ctrl (
     logic       tm_meta;
     logic       cmp_meta;
     logic       cmp_sync;
+    logic       obs_meta;
+    logic       obs_sync;
+    logic       force_meta;
+    logic       force_sync;
+    logic       want_det;
+    logic       want_pad;
     logic [7:0] count;
     logic [7:0] count_next;
     logic       tripped;
@@ -160,9 +166,40 @@ module rms_ctrl (
     end
 
     // ------------------------------------------------------------------
+    // OBS and FORCE synchronisers
+    // ------------------------------------------------------------------
+    always_ff @(posedge clk or negedge tm) begin
+        if (!tm) begin
+            obs_meta   <= 1'b0;
+            obs_sync   <= 1'b0;
+            force_meta <= 1'b0;
+            force_sync <= 1'b0;
+        end else begin
+            obs_meta   <= obs;
+            obs_sync   <= obs_meta;
+            force_meta <= force_in;
+            force_sync <= force_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------
     // Mux gating
     // ------------------------------------------------------------------
-    assign sdet = pd_n & ~force_in;
-    assign spad = pd_n & (obs | force_in);
+    // A gate opens on the first clock that no longer asks for it, but closes
+    // only once the other gate is not on its way open, so when FORCE moves
+    // the gate that opens goes one clock ahead of the gate that closes and
+    // DET never meets a driven ATEST. TM low opens both at once.
+    assign want_det = pd_n & ~force_sync;
+    assign want_pad = pd_n & (obs_sync | force_sync);
+
+    always_ff @(posedge clk or negedge tm) begin
+        if (!tm) begin
+            sdet <= 1'b0;
+            spad <= 1'b0;
+        end else begin
+            sdet <= want_det & (sdet | ~(spad & ~want_pad));
+            spad <= want_pad & (spad | ~(sdet & ~want_det));
+        end
+    end
 
 endmodule

@@ -9,6 +9,9 @@ build="$root/build/rtl"
 mapped="$build/rms_ctrl_mapped.v"
 mkdir -p "$build"
 
+# Stand-in for the analog blocks (inputs pd_n, rrst, seg, sdet, spad; output cmp)
+analog="$root/tests/rtl/analog_standin.sv"
+
 # The mapping is the Yosys netlist that ngspice runs, written by make rtl
 if [ ! -f "$mapped" ]; then
     echo "missing $mapped: run make rtl first" >&2
@@ -21,7 +24,7 @@ for design in rtl mapped; do
     [ "$design" = mapped ] && source_file="$mapped"
     for bench in tb_rms_ctrl tb_rms_ctrl_reset; do
         iverilog -g2012 -Wall -s "$bench" -o "$build/${bench}_$design.vvp" \
-            "$source_file" "$root/tests/rtl/$bench.sv"
+            "$source_file" "$analog" "$root/tests/rtl/$bench.sv"
     done
 done
 
