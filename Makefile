@@ -9,7 +9,7 @@ BENCHES  = acc cin ripple top idd sleep psrr rtl flow core loops startup
 
 GATES    = build/rtl/rms_ctrl_gates.sp
 
-.PHONY: all rtl flow layout tables test unit rtl-test signoff lock pending crossings clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl flow layout tables test unit rtl-test signoff lock pending crossings records clean $(addprefix bench-,$(BENCHES))
 
 all: rtl
 
@@ -79,6 +79,21 @@ $(addprefix bench-,$(BENCHES)): bench-%: rtl
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: rtl
 	$(PYTHON) design/crossings.py
+
+# ---- model records ---------------------------------------------------------
+# Block runs at the three corners and over the mismatch samples at tt, then the
+# model's transfer, calibration and histogram in doc/records, outside CI. A
+# failed block run leaves its parameter set out, and records.py then fails on
+# the count after writing what it has.
+SAMPLES ?= 100
+RECORDS  = build/records
+
+records: rtl layout
+	-RMS_WORKERS=1 signoff sim model/records.toml model_corners --corner tt,ss_1v62_m20C,ff_1v98_85C \
+	  -j 2 --out $(RECORDS)/corners
+	-RMS_WORKERS=1 signoff sim model/records.toml model_samples --samples $(SAMPLES) -j 2 --out $(RECORDS)/samples
+	$(PYTHON) model/records.py --corners $(RECORDS)/corners --samples $(RECORDS)/samples \
+	  --expect $(SAMPLES) --out doc/records
 
 clean:
 	rm -rf build

@@ -138,20 +138,20 @@ def figures(offset, trip, vdd):
     return trip_delay(time, trip["ramp"], trip["vin"], trip["cmp"], offset, vdd / 2, RELEASE), current
 
 
+def comparator_run(conditions, mode, fast):
+    """(offset, delay, current) at one common mode and slope; the delay is None without a trip."""
+    vdd = conditions.vdd
+    folder, text = run(conditions, f"cm{mode * 1e3:03.0f}_{'fast' if fast else 'slow'}", deck(vdd, mode, fast))
+    gaps, levels = zip(*search_points(text))
+    offset = trip_offset(gaps, levels, vdd / 2)
+    trip = read_table(folder / "trip.txt", ["ramp", "vin", "cmp", "icomp"])
+    return (offset, *figures(offset, trip, vdd))
+
+
 def main():
     conditions = Conditions()
-    vdd = conditions.vdd
     jobs = [(mode, fast) for mode in COMMON_MODES for fast in (False, True)]
-
-    def simulate(job):
-        mode, fast = job
-        folder, text = run(conditions, f"cm{mode * 1e3:03.0f}_{'fast' if fast else 'slow'}", deck(vdd, mode, fast))
-        gaps, levels = zip(*search_points(text))
-        offset = trip_offset(gaps, levels, vdd / 2)
-        trip = read_table(folder / "trip.txt", ["ramp", "vin", "cmp", "icomp"])
-        return (offset, *figures(offset, trip, vdd))
-
-    results = dict(zip(jobs, each(simulate, jobs)))
+    results = dict(zip(jobs, each(lambda job: comparator_run(conditions, *job), jobs)))
     for (mode, fast), (offset, delay, current) in results.items():
         shown = "no trip" if delay is None else f"delay {delay * 1e9:.3f} ns"
         print(f"* {mode:.2f} V {'fast' if fast else 'slow'}: offset {offset * 1e3:.3f} mV, {shown}, current {current * 1e6:.2f} uA")

@@ -33,9 +33,9 @@ def windows(start):
     return spans
 
 
-def comparator(vdd):
+def comparator(vdd, vin=VIN):
     return [
-        f"vvin vins 0 {VIN}",
+        f"vvin vins 0 {vin}",
         "rvin vins vin 10k",
         f"vcomp vddc 0 {vdd}",
         "xcomp ramp vin cmp iref_comp pd_n vddc 0 comp2",
@@ -44,18 +44,20 @@ def comparator(vdd):
     ]
 
 
-def ramp_deck(vdd):
+def ramp_deck(vdd, vin=VIN, gear=False, stop_level=None):
+    """The ramp through a wake and a full conversion, the comparator's VIN at `vin`.
+    stop_level: the run ends once RAMP passes this level in the conversion."""
     lines = bias(vdd)
     lines += logic("pd_n", vdd, [WAKE_AT])
     lines += logic("rrst", vdd, [START, END, SECOND], start=1)
     for k, count in enumerate(SEGMENT_STARTS):
         lines += logic(f"seg{k}", vdd, [START + count * CLOCK, END])
     lines += [f"vramp vddr 0 {vdd}", "xdut ramp vr0 iref_ramp rrst seg0 seg1 seg2 seg3 pd_n vddr 0 ramp_gen"]
-    lines += comparator(vdd)
+    lines += comparator(vdd, vin)
+    lines += [".option klu" + " method=gear" * gear, ".control", "save v(ramp) v(vr0) v(ip) i(vramp) i(vbias) i(vpin)"]
+    if stop_level is not None:
+        lines += [f"stop when time > {START:.6e} when v(ramp) > {stop_level:.6f}"]
     lines += [
-        ".option klu",
-        ".control",
-        "save v(ramp) v(vr0) v(ip) i(vramp) i(vbias) i(vpin)",
         f"tran 0.2n {STOP:.6e} 0 0.5n",
         "wrdata ramp.txt v(ramp) v(vr0) v(ip) i(vramp) i(vbias) i(vpin)",
         ".endc",
@@ -95,9 +97,14 @@ def leak_deck(vdd, level):
 
 # ---- figures -----------------------------------------------------------------
 
+def segment_slopes(table, start=START):
+    """Rise per second of RAMP in the first segment and in each doubled one."""
+    return [slope(table["time"], table["ramp"], *span) for span in windows(start)]
+
+
 def ramp_figures(table):
     time, ramp = table["time"], table["ramp"]
-    slopes = [slope(time, ramp, *span) for span in windows(START)]
+    slopes = segment_slopes(table)
     ratios = segment_ratios(slopes)
     again = slope(time, ramp, *windows(SECOND)[0])
     figures = {f"ratio{k + 1}": ratio for k, ratio in enumerate(ratios)}
@@ -134,17 +141,24 @@ def droop(table):
     return (window_mean(time, ramp, start - 5e-9, start) - window_mean(time, ramp, stop - 5e-9, stop)) / (stop - start)
 
 
+# ---- runs --------------------------------------------------------------------
+
+def ramp_run(conditions, name="ramp", **options):
+    """Wake, one full conversion and the start of a second, with every segment."""
+    folder, _ = run(conditions, name, ramp_deck(conditions.vdd, **options))
+    return read_table(folder / "ramp.txt", NAMES)
+
+
+def leak_run(conditions, index):
+    folder, _ = run(conditions, f"leak{index}", leak_deck(conditions.vdd, LEAK_LEVELS[index]))
+    return read_table(folder / "leak.txt", ["ramp"])
+
+
 def main():
     conditions = Conditions()
-
-    def simulate(job):
-        name, body, names = job
-        folder, _ = run(conditions, name, body)
-        return read_table(folder / f"{'ramp' if name == 'ramp' else 'leak'}.txt", names)
-
-    jobs = [("ramp", ramp_deck(conditions.vdd), NAMES)]
-    jobs += [(f"leak{k}", leak_deck(conditions.vdd, level), ["ramp"]) for k, level in enumerate(LEAK_LEVELS)]
-    tables = each(simulate, jobs)
+    jobs = [lambda: ramp_run(conditions)]
+    jobs += [lambda index=index: leak_run(conditions, index) for index in range(len(LEAK_LEVELS))]
+    tables = each(lambda job: job(), jobs)
 
     figures, unit_slope = ramp_figures(tables[0])
     droops = [droop(table) for table in tables[1:]]

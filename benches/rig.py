@@ -42,7 +42,8 @@ def rf_source(dbm):
 # ---- detector core alone ---------------------------------------------------
 
 def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
-    """Settled DET of the core with its bias, DET loaded by the open test mux."""
+    """Settled DET and V_R0 of the core with its bias, DET loaded by the open test mux, and the
+    supply current of the core, bias_gen and the IBIAS source (negative, as ngspice gives it)."""
     body = "\n".join([
         ".include " + str(ROOT / "benches" / "soc_ibias.sp"),
         f"vdd  vdd  0 {conditions.vdd}",
@@ -55,15 +56,16 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
         "ratest atest 0 1g",
         ".option klu",
         ".control",
-        "save v(det) v(vr0)",
+        "save v(det) v(vr0) i(vdd)",
         f"tran 10p {stop:g} 0 {RF_MAX_STEP:g}",
         f"meas tran det_mean avg v(det) from={settle:g} to={stop:g}",
         f"meas tran vr0_mean avg v(vr0) from={settle:g} to={stop:g}",
+        f"meas tran idd_mean avg i(vdd) from={settle:g} to={stop:g}",
         ".endc",
     ])
     label = "norf" if dbm is None else f"{dbm:+g}dBm".replace("+", "p").replace("-", "m")
     _, text = run(conditions, f"core_{label}", body)
-    return measures(text, ["det_mean", "vr0_mean"])
+    return measures(text, ["det_mean", "vr0_mean", "idd_mean"])
 
 
 # ---- whole monitor -------------------------------------------------------------

@@ -21,15 +21,15 @@ def logic_leakage_ua():
     raise SimulationError(f"logic leakage: {done.stderr.strip() or 'no figure'}")
 
 
+def idle_ua(conditions, name, dbm):
+    """Supply current of the whole monitor with TM and the clock low, in microamperes."""
+    table = monitor(conditions, name, dbm, STOP, tm_at=None, clocked=False)
+    return -window_mean(table["time"], table["isup"], *WINDOW) * 1e6
+
+
 def main():
     conditions = Conditions()
-
-    def idle(case):
-        name, dbm = case
-        table = monitor(conditions, name, dbm, STOP, tm_at=None, clocked=False)
-        return -window_mean(table["time"], table["isup"], *WINDOW) * 1e6
-
-    analog = each(idle, [("rf_off", None), ("rf_0dbm", 0)])
+    analog = each(lambda case: idle_ua(conditions, *case), [("rf_off", None), ("rf_0dbm", 0)])
     logic = logic_leakage_ua()
     print(f"* analog {analog[0]:.4f} uA with RF off, {analog[1]:.4f} uA at 0 dBm (transient, extracted core)")
     print(f"* logic {logic:.4f} uA (library leakage, ff_100C_1v95)")
