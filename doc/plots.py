@@ -106,8 +106,9 @@ def _check_readings(rows, path):
         empty = row["read_dbm"] is None, row["error_db"] is None
         if clipped and not all(empty):
             raise InputError(f"{path} line {row['line']}: code {row['code']} carries a reading")
-        if not clipped and any(empty):
-            raise InputError(f"{path} line {row['line']}: code {row['code']} has no reading")
+        # a code at or under the no-RF code has no reading either, but never half of one
+        if any(empty) and not all(empty):
+            raise InputError(f"{path} line {row['line']}: code {row['code']} has half a reading")
 
 
 def _by(rows, key, path):
@@ -161,7 +162,7 @@ def _figure(pyplot, title, source):
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     axes.tick_params(labelsize=8)
-    lines = [wrapped for part in source.split("\n") for wrapped in textwrap.wrap(part, 130)]
+    lines = [wrapped for part in source.split("\n") for wrapped in textwrap.wrap(part, 110)]
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="0.4", va="bottom")
     return figure, axes, 0.01 + 0.025 * len(lines)
 

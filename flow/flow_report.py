@@ -164,27 +164,35 @@ def update_views(run, root=ROOT):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
+def print_figures(run):
+    slacks, found = figures(run)
+    for (check, corner), slack in sorted(slacks.items()):
+        print(f"* {check} slack {slack:.4f} ns at the {corner} corner")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if name.endswith("_ns") else f"{name} = {value}")
+
+
+def check_views(run):
+    """0 when the committed views equal this run's, else 1 with the reason on stderr."""
+    stale = stale_views(run)
+    if stale:
+        print(f"flow: {', '.join(stale)} differ from this run: run make flow and commit them", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a run of flow/run_flow.sh.")
     parser.add_argument("run", help="run folder of flow/run_flow.sh")
     parser.add_argument("--update", action="store_true", help="write the run's views into flow/")
     args = parser.parse_args(argv)
 
-    slacks, found = figures(args.run)
-    for (check, corner), slack in sorted(slacks.items()):
-        print(f"* {check} slack {slack:.4f} ns at the {corner} corner")
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}" if name.endswith("_ns") else f"{name} = {value}")
-
+    print_figures(args.run)
     if args.update:
         update_views(args.run)
         print(f"* wrote {', '.join(VIEWS)}")
         return 0
-    stale = stale_views(args.run)
-    if stale:
-        print(f"flow: {', '.join(stale)} differ from this run: run make flow and commit them", file=sys.stderr)
-        return 1
-    return 0
+    return check_views(args.run)
 
 
 if __name__ == "__main__":

@@ -122,7 +122,7 @@ def edit(path, old, new):
     ("tt,-14,0.1506,61", "tt,-14,0.15O6,61", "line 7: det_v '0.15O6' is not a number"),
     ("tt,-14,0.1506,61", "tt,-14,0.1506,61.5", "line 7: code '61.5' is not a code"),
     ("tt,-14,0.1506,61", "tt,-14,0.1506,128", "line 7: code '128' is not a code"),
-    ("tt,-14,0.1506,61,-13.70,0.30", "tt,-14,0.1506,61,,", "line 7: code 61 has no reading"),
+    ("tt,-14,0.1506,61,-13.70,0.30", "tt,-14,0.1506,61,-13.70,", "line 7: code 61 has half a reading"),
     ("ff_1v98_85C,2,0.5200,127,,", "ff_1v98_85C,2,0.5200,127,2.0,0.0",
      "line 21: code 127 carries a reading"),
     ("tt,-20,0.1268,38,-20.00,0.00", "tt,-20,0.1268,38,-20.00", "line 6: 5 fields"),

@@ -40,26 +40,30 @@ Yosys's mapped netlist.
 The table below gives each row of the specification, and the project's own rows on the core and
 the converter, with the worst figure over the corners that the row names. Every figure comes from
 the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a clean clone of commit
-"Pending list for the new core; record the supply ripple diagnosis and its first attempt", on 8
-cores, which took 19 minutes 52 seconds. The channel rows simulate the extracted core (Magic, C
-only) with the schematic converter. The core, loops and converter block rows run on the blocks'
-schematics, and the core bench adds the drawn wiring of X and RFIN from the extraction. No figure
-comes from a model, which is not built yet.
+"Real-number model of the channel with its bench against the transistor converter, model records,
+and a planted ramp fault", on 8 cores, which took 27 minutes 23 seconds. The channel rows simulate
+the extracted core (Magic, C only) with the schematic converter, although the sign-off's table
+labels them schematic. The core, loops and converter block rows run on the blocks' schematics, and
+the core bench adds the drawn wiring of X and RFIN from the extraction. Only model_agreement comes
+from the real-number model, which it compares with the transistors.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
 | accuracy (acc.err_db) | 1 dB | 0.578 dB | ff_1v98_85C (0.33 dB at the best corner) | extracted | met |
 | accuracy_mismatch, 5 samples | 1 dB | 0.595 dB | tt sample 2 (0.37 to 0.60 dB) | extracted | met |
 | input_cap (cin.c_ff, on and off) | 40 fF | 10.4 fF | ss_1v62_m20C | extracted | met |
-| supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt (1 LSB at ss and ff) | extracted | missed |
+| supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt and ss (1 LSB at ff) | extracted | missed |
 | wake_time (top.t_valid_us) | 8 us | 5.89 us | ss_1v62_m20C | extracted | met |
-| test_current (idd.i_ma) | 1.0 mA | 0.715 mA | tt, with a named 35 uA logic allowance | extracted | met |
-| sleep_current (sleep.i_ua) | 2 uA | 1.37 uA | ff_1v98_85C | extracted | met |
+| test_current (idd.i_ma) | 1.0 mA | 0.725 mA | tt, with the routed logic's 45.2 uA from Liberty | extracted | met |
+| sleep_current (sleep.i_ua) | 2 uA | 1.75 uA | ff_1v98_85C, with the routed logic's 1.23 uA leakage | extracted | met |
+| model_agreement (model.err_lsb, five powers) | 1.5 LSB | 1 LSB | tt | model against extracted | met |
 | main_typical (top.err_db, -24 and -4 dBm) | 1 dB | 0.36 dB | tt, -24 dBm | extracted | met |
 | main_corners (top.err_db, -14 dBm) | 1 dB | 0.58 dB | ff_1v98_85C | extracted | met |
 | loop_stability (loops.pm_deg) | 45 deg | 73.9 deg | ss_1v62_m20C | schematic | met |
 | startup (startup.t_bias_us) | 1.5 us | 1.22 us | ss_1v62_m20C | extracted | met |
 | logic_bench, logic_reset (rtl) | 0 | 0, 0 | RTL and mapped netlist | Icarus | met |
+| flow_setup, flow_hold (flow) | 0 ns | 3.655 ns, 0.168 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | routed | met |
+| flow_violations (flow) | 0 | 0 | routing, antenna, DRC, slew, capacitance, fanout | routed | met |
 | core class A (core.class_a_ua) | 280 to 500 uA | 312 to 475 uA | | schematic | met |
 | core current at -4 dBm | 0.7 mA | 0.695 mA | ff_1v98_85C | schematic | met |
 | core gain flatness | 3 % | 6.99 % | ss_1v62_m20C | schematic | missed |
@@ -83,13 +87,13 @@ comes from a model, which is not built yet.
 | comp_recovery, code_repeat | 187.5 ns, 1 | 32.6 ns, 0 | ss, every corner | extracted | met |
 | reset_residual (top, forced runs) | 0.1 U | 0.087 U | ss_1v62_m20C | extracted | met |
 | pedestal, corners and samples | 2 to 18 mV | 13.7 to 48.3 mV | ss, ff | extracted | missed |
-| planted faults | caught | core_tail_gate by core_class_a_max, layout_missing_via1 by LVS | | | met |
+| planted faults | caught | core_tail_gate by core_class_a_max, ramp_seg_line by ramp_ratio, logic_gate_overlap by logic_bench, layout_missing_via1 by LVS | | | met |
 
 The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNOFF PASS: DRC clean
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
-crossings`, recorded in `doc/crossings.md` with the blocks of the commit named above). The
+crossings`, recorded in `doc/crossings.md`, on the same blocks as the commit named above). The
 comparator, the mux and the start-up held every row there. The ramp step left its range at both
 passives crossings (1.202 and 0.938 mV), and the core missed its budgets as at the signed-off
 corners. At ff devices with high resistors and capacitors the ramp's reset residual read 0.140 U,
@@ -102,8 +106,21 @@ at 4/7, which doubles k to 1.0 to 1.1 V/V in the core bench, and a fixed sink ta
 doubled quiescent lift back out of DET, so the no-RF code stays in the ramp's first segment. The
 pedestal still spreads with the pair's quiescent current (about 14 mV at ss to 48 mV at ff), and
 the core's own budgets at node X (C_X, g_X, F, flatness, saturation margin, Ib) are missed as
-before (failure notes). The supply ripple moves the code by 2 LSB. Every open item is listed with
-its figure in `signoff/pending`.
+before (failure notes). The supply ripple moves the code by 2 LSB at tt and ss. DET's gain follows
+the supply through the PMOS cascode gate at X and the pair's replica feeds, and comp2's body effect
+couples 3 mV of each 50 mV step onto RAMP. Three attempts are recorded in the failure notes, and the
+best of them, which referred the cascode gate to ground, met the row at tt but not at ss and cost
+the core's gain. Every open item is listed with its figure in `signoff/pending`.
+
+The real-number model (`model/`) runs the real `rtl/rms_ctrl.sv` in Icarus around the analog
+blocks' equations, with its parameters fitted in CI from block runs at the same corner, and reads
+within 1 LSB of the transistor converter at five powers. Its records (`make records`, in
+`doc/records.md`) give the full transfer at the three corners, the three-reading calibration over
+mismatch samples and a code histogram with no missing code. The logic synchronises OBS and FORCE
+and gates the mux break-before-make. It is routed by OpenROAD (`make flow`), whose netlist gives
+the sleep row the logic's leakage and the test-current row its Liberty current. The production
+tool `python3 -m cal` and the datasheet (`doc/datasheet.rst`) describe how a test floor reads
+codes as dBm.
 
 Earlier runs reported much larger errors (2.1 dB at tt, a reset residual of 2900 U, 16.8 uA asleep).
 Those figures came from two ngspice options of the benches, latent-device bypass and output
@@ -112,7 +129,8 @@ interpolation, which falsified the ramp and the saved waveforms. Both are off in
 ## 3 Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
-ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
+ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic,
+Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`, which CI prints.
 
@@ -122,7 +140,10 @@ The commands below build and check the IP.
 |---|---|
 | `make signoff` | the main job: builds the logic and the drawn core, then runs `signoff run` on `signoff/rms_core.toml` and `signoff/rms_monitor.toml` |
 | `make test` | unit tests of the calibration, the bench measurements and the layout scripts, and the Icarus benches on the RTL and on the mapped netlist |
-| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, core, loops, startup) |
+| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, flow, core, loops, startup) |
+| `make flow` | routes the logic through OpenROAD and writes its netlist and parasitics into `flow/` |
+| `make records` | the model's full transfer, mismatch calibration and code histogram in `doc/records/`, outside CI |
+| `python3 -m cal CODES.csv -o DBM.csv` | reads a tester's codes as dBm through each part's three-reading calibration (datasheet, section 6) |
 | `make layout` | the drawn core, its extraction and the merged netlist in `build/layout/` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make tables` | gm/ID and inverter delay tables in `design/tables/` |
@@ -137,16 +158,19 @@ simulates the core's merged extraction.
 
 | Run | Simulated | Time per us | Time |
 |---|---|---|---|
-| top, whole channel through one RF conversion (5 runs) | 6.02 us | 32.6 to 40.1 s | 196 to 241 s |
-| ripple, clean run, stopped at the trip (3 corners) | 3.27 to 3.85 us | 36.1 to 37.4 s | 122 to 142 s |
-| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.45 to 4.04 us | 39.9 to 40.8 s | 138 to 164 s |
-| idd, whole channel at -4 dBm (tt) | 6 us | | about 4 min, from the file times |
-| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 3.4 to 4.5 s | 65 to 85 s |
+| top, whole channel through one RF conversion (5 runs) | 6.02 us | 43.3 to 54.8 s | 261 to 330 s |
+| ripple, clean run, stopped at the trip (3 corners) | 3.27 to 3.85 us | 49.9 to 52.9 s | 173 to 194 s |
+| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.45 to 4.04 us | 49.3 to 55.4 s | 175 to 223 s |
+| idd, whole channel at -4 dBm (tt) | 6 us | | about 6 min, from the file times |
+| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 4.8 to 5.9 s | 91 to 112 s |
 
-Every RF run stays within its 6 minutes. The spec step of `signoff/rms_monitor.toml` took 1122 s,
-and the whole `.ci/run` took 19 minutes 52 seconds (user time 125 minutes). The earlier run of
-56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that swept 1500 DC
-points, and its bypass saved only 12 % (failure notes).
+Every RF run stays within its 6 minutes, the longest at 330 s. The spec step of
+`signoff/rms_monitor.toml` took 1490 s, and the whole `.ci/run` took 27 minutes 23 seconds (user
+time 174 minutes). The same RF runs took 23 to 35 % less time per microsecond in the run before
+the model and flow benches were added (19 minutes 52 seconds in all), so the longer times come from
+the busier machine, not from the circuit, and the margin to the 30 minutes of CI is small. The
+earlier run of 56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that
+swept 1500 DC points, and its bypass saved only 12 % (failure notes).
 
 ## 5 Layout
 
@@ -170,11 +194,12 @@ The repository holds the views and scripts below.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `rms_monitor` |
 | `rtl/` | the conversion logic `rms_ctrl` |
+| `model/` | the real-number model of the analog blocks around `rms_ctrl`, its parameter fit and its records |
 | `benches/` | ngspice decks and the command benches with their measurement code |
-| `cal/` | mid-step decode, the three-reading law and the two-point line (`python3 -m cal`) |
+| `cal/` | mid-step decode, the three-reading law and the production tool (`python3 -m cal`) |
 | `design/` | gm/ID and delay tables with their scripts, and the crossings runs |
 | `layout/` | the drawn core, its picture and the merge of the extracted fingers |
-| `flow/` | the logic's mapping into XSPICE gates, and its library leakage |
+| `flow/` | the logic's OpenROAD flow with its routed netlist, its mapping into XSPICE gates, and its Liberty leakage and current |
 | `signoff/` | configurations, the locked limits, the block rows and the pending list |
 | `tests/` | unit tests, logic benches, faults, cases and fixtures |
-| `doc/` | design review, failure notes and plots |
+| `doc/` | datasheet, design review, failure notes, model records and plots |
