@@ -9,8 +9,9 @@ build="$root/build/rtl"
 mapped="$build/rms_ctrl_mapped.v"
 mkdir -p "$build"
 
-# Stand-in for the analog blocks (inputs pd_n, rrst, seg, sdet, spad; output cmp)
-analog="$root/tests/rtl/analog_standin.sv"
+# The real-number model of the analog blocks with an ideal converter's parameters
+analog=("$root/model/rms_analog.sv" "$root/tests/rtl/analog_model.sv")
+params="+rms_params=$root/tests/rtl/ideal_params.txt"
 
 # The mapping is the Yosys netlist that ngspice runs, written by make rtl
 if [ ! -f "$mapped" ]; then
@@ -24,7 +25,7 @@ for design in rtl mapped; do
     [ "$design" = mapped ] && source_file="$mapped"
     for bench in tb_rms_ctrl tb_rms_ctrl_reset; do
         iverilog -g2012 -Wall -s "$bench" -o "$build/${bench}_$design.vvp" \
-            "$source_file" "$analog" "$root/tests/rtl/$bench.sv"
+            "$source_file" "${analog[@]}" "$root/tests/rtl/$bench.sv"
     done
 done
 
@@ -33,7 +34,7 @@ status=0
 for design in rtl mapped; do
     for bench in tb_rms_ctrl tb_rms_ctrl_reset; do
         echo "# $bench on the $design"
-        vvp -n "$build/${bench}_$design.vvp" || status=$?
+        vvp -n "$build/${bench}_$design.vvp" "$params" || status=$?
     done
 done
 exit "$status"

@@ -88,7 +88,7 @@ module tb_rms_ctrl;
     // ------------------------------------------------------------------
     // Analog blocks
     // ------------------------------------------------------------------
-    analog_standin #(.PERIOD(PERIOD), .CMP_DELAY(CMP_DELAY), .STEP(STEP)) analog (
+    analog_model #(.PERIOD(PERIOD), .CMP_DELAY(CMP_DELAY), .STEP(STEP)) analog (
         .pd_n (pd_n),
         .rrst (rrst),
         .seg  (seg),
