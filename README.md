@@ -116,7 +116,8 @@ The real-number model (`model/`) runs the real `rtl/rms_ctrl.sv` in Icarus aroun
 blocks' equations, with its parameters fitted in CI from block runs at the same corner, and reads
 within 1 LSB of the transistor converter at five powers. Its records (`make records`, in
 `doc/records.md`) give the full transfer at the three corners, the three-reading calibration over
-mismatch samples and a code histogram with no missing code. The self-checking logic bench runs
+100 mismatch samples (median of the samples' worst errors 0.39 dB, one sample 1.56 dB low at
+-24 dBm) and a code histogram with no missing code. The self-checking logic bench runs
 the same model, with an ideal converter's parameters, around the RTL and around Yosys's mapping.
 The logic synchronises OBS and FORCE
 and gates the mux break-before-make. It is routed by OpenROAD (`make flow`), whose netlist gives

@@ -100,11 +100,10 @@ The records are made by `make records`, outside CI, in three steps:
    `doc/records/*.csv`. It exits non-zero on a missing code, a corner or sample without a
    calibration, or fewer parameter sets than samples asked for.
 
-The records below come from `make records SAMPLES=64`, which took 43 minutes 20 seconds on two
-cores (83 minutes of CPU), about 40 s of CPU per sample. The default of 100 samples would take
-about 70 minutes on two cores, so 64 samples were run and 36 were not. `model/records.py` was run
-again on the same parameter files after the model fix of the failure note "Model: a negative
-offset held CMP high through the first reset".
+The corner runs of step 1 took 5 minutes 24 seconds on two cores. Step 2 then ran all 100 samples
+as `signoff sim model/records.toml model_samples --samples 100 -j 6`, which took about 27 minutes
+on six cores, and step 3 wrote the records below from those 100 parameter sets, after the model
+fix of the failure note "Model: a negative offset held CMP high through the first reset".
 
 ## 4 Transfer
 
@@ -125,19 +124,19 @@ with level (q) grows and the law cannot follow it.
 
 ## 5 Calibration over mismatch
 
-Each of the 64 samples is calibrated by its own no-RF, -20 and -4 dBm codes and read at the
+Each of the 100 samples is calibrated by its own no-RF, -20 and -4 dBm codes and read at the
 11 powers from -24 to -4 dBm (`calibration_mismatch.csv`, sample is the seed). The table gives the
 results.
 
 | Figure | Value |
 |---|---|
-| samples with parameters | 64 of 64 run (100 asked for by default) |
+| samples with parameters | 100 of 100 |
 | samples with no calibration | 0 |
 | worst error | 1.56 dB, sample 48 at -24 dBm |
-| median of the samples' worst errors | 0.40 dB |
+| median of the samples' worst errors | 0.39 dB |
 | samples over 1 dB | 1 (sample 48) |
-| comparator offset over the samples | -9.3 to 13.7 mV, sigma 5.1 mV |
-| ramp ratio 1 over the samples | 1.955 to 2.033 |
+| comparator offset at 0.09 V over the samples | -12.2 to 13.7 mV, sigma 5.0 mV |
+| ramp ratio 1 over the samples | 1.955 to 2.034 |
 
 Sample 48 reads -24 dBm 1.56 dB low, and its -22 dBm 0.50 dB low, with every power from -20 dBm
 up within 0.16 dB.
@@ -155,4 +154,4 @@ exactly 2 because DET is not linear in the amplitude.
 
 The records do not come from transistor transients of the whole channel, and the model is compared
 with the transistors only at tt and five powers. Its DET law cannot follow the core beyond its
-fitted powers. The 36 samples above 64 were not run.
+fitted powers.
