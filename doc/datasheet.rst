@@ -65,11 +65,11 @@ The blocks are listed in the table below.
    * - comp2
      - Two-stage continuous-time comparator with a PMOS input pair, followed by a kit hd inverter.
    * - rms_ctrl
-     - TM and CMP synchronisers, wake counter, 7-bit counter, SEG decode, code register, VALID and
-       mux gating in sky130_fd_sc_hd cells.
+     - TM, CMP, OBS and FORCE synchronisers, wake counter, 7-bit counter, SEG decode, code
+       register, VALID and break-before-make mux gating in sky130_fd_sc_hd cells.
 
-The detector core (rms_vi, rms_rect and rms_filt) is the drawn cell ``rms_core``. The other
-blocks exist as schematics only.
+The detector core (rms_vi, rms_rect and rms_filt) is the drawn cell ``rms_core``, and the logic
+is placed and routed by the kit's OpenROAD flow. The other blocks exist as schematics only.
 
 3 Ports
 =======
@@ -123,12 +123,13 @@ cells on the same supply.
      - digital
      - input
      - 0 to VDD
-     - Puts DET on ATEST. Ignored while TM is low.
+     - Puts DET on ATEST. Synchronised to CLK and ignored while TM is low.
    * - FORCE
      - digital
      - input
      - 0 to VDD
-     - Opens DET from the converter and drives VIN from ATEST. Ignored while TM is low.
+     - Opens DET from the converter and drives VIN from ATEST. Synchronised to CLK and ignored
+       while TM is low.
    * - ATEST
      - signal
      - inout
@@ -149,21 +150,30 @@ cells on the same supply.
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from the whole run of ``signoff run`` on
+Every figure in sections 4.1 to 4.4 comes from the whole run of ``signoff run`` on
 ``signoff/rms_monitor.toml`` and ``signoff/rms_core.toml`` made by ``.ci/run`` on a clean clone
-of commit "Pending list for the new core; record the supply ripple diagnosis and its first
-attempt", unless a row names another source. No figure comes from the model, which is not built
-yet. The View column gives the netlist that was simulated:
+of commit "Real-number model of the channel with its bench against the transistor converter,
+model records, and a planted ramp fault", which took 27 minutes 23 seconds. The model's records
+of section 4.5 come from a separate run named there. The View column gives the netlist that was
+simulated:
 
-- **extracted** is Magic's C-only extraction of the drawn core with the converter, mux, bias and
-  logic as schematics. The sign-off's own table labels these rows "on the schematic", and its
-  notes list the blocks that stayed schematics.
+- **extracted** is Magic's C-only extraction of the drawn core with the converter, mux and bias
+  as schematics, and with the logic as gates mapped from the RTL by Yosys behind kit hd cells at
+  transistor level on every crossing. The sign-off's own table labels these rows "on the
+  schematic", and its notes list the blocks that stayed schematics.
 - **schematic** is the blocks' hand-written netlists with estimated wire loads.
 - **schematic, wiring** is the core's schematic with the drawn wiring of node X from the
   extraction added.
+- **Liberty** is the routed logic's current from the kit's Liberty tables, with its extracted
+  parasitics and, for the switching current, the activity of one whole conversion at 32 MHz.
+- **routed** is the logic as placed and routed by OpenROAD, timed with its extracted RC.
+- **RTL** is the logic's RTL and its Yosys mapping in Icarus, around the real-number model of
+  section 4.5 with an ideal converter's parameters (tests/rtl/ideal_params.txt).
+- **model** is the real-number model of section 4.5 with its parameters from block runs at the
+  same corner.
 
 The rows were simulated at the corners below that their Conditions name ("3 corners" is all three),
-and where the Conditions name samples, also in a fixed-seed run of five mismatch samples at tt.
+and where the Conditions name samples, in a fixed-seed run of five mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +256,7 @@ The rows of the specification are given below.
      - extracted
    * - Input capacitance, powered up
      - 2.4 GHz, 3 corners
-     - 9.34
+     - 9.35
      - 9.81
      - 10.37
      - ≤ 40
@@ -281,32 +291,33 @@ The rows of the specification are given below.
      - met
      - extracted
    * - Supply current in test mode
-     - -4 dBm, 32 MHz, tt, including a 35 uA allowance for the logic core's switching
+     - -4 dBm, 32 MHz, tt, analog blocks 0.680 mA and routed logic 0.045 mA (tt Liberty)
      - \-
-     - 0.715
+     - 0.725
      - \-
      - ≤ 1.0
      - mA
      - met
-     - extracted
+     - extracted, Liberty
    * - Supply current asleep
-     - ff_1v98_85C, RF off and at 0 dBm, analog 0.519 uA and logic library leakage 0.855 uA
+     - ff_1v98_85C, RF off and at 0 dBm, analog blocks 0.519 uA and routed logic leakage
+       1.232 uA (ff_100C_1v95 Liberty)
      - \-
      - \-
-     - 1.374
+     - 1.751
      - ≤ 2
      - uA
      - met
-     - extracted
+     - extracted, Liberty
    * - Model code against transistors
-     - 5 powers, tt
+     - -24, -19, -14, -9 and -4 dBm, forced conversions of the core's DET, tt
      - \-
-     - \-
+     - 1
      - \-
      - ≤ 1.5
      - LSB
-     - not measured
-     - \-
+     - met
+     - model, extracted
    * - Phase margin of every loop
      - 16 loops, each opened at one point, 3 corners
      - 73.9
@@ -326,7 +337,7 @@ The rows of the specification are given below.
      - met
      - extracted
    * - Logic bench failures
-     - RTL and mapped netlist, Icarus
+     - self-checking bench, RTL and mapped netlist
      - \-
      - 0
      - \-
@@ -335,7 +346,7 @@ The rows of the specification are given below.
      - met
      - RTL
    * - Unknown outputs after reset
-     - RTL and mapped netlist, Icarus
+     - reset test, RTL and mapped netlist
      - \-
      - 0
      - \-
@@ -343,15 +354,33 @@ The rows of the specification are given below.
      - count
      - met
      - RTL
-   * - Routed logic setup and hold slack, violations
-     - slow and fast corners, 5 % derate
+   * - Setup slack of the routed logic
+     - ss_100C_1v60 with the maximum RC and ff_n40C_1v95 with the minimum, 5 % derate
+     - 3.655
      - \-
+     - 4.451
+     - ≥ 0
+     - ns
+     - met
+     - routed
+   * - Hold slack of the routed logic
+     - the same two corners
+     - 0.168
      - \-
+     - 0.655
+     - ≥ 0
+     - ns
+     - met
+     - routed
+   * - Violations left in the routed logic
+     - routing, antenna, DRC and electrical
      - \-
-     - ≥ 0 ns, 0
+     - 0
      - \-
-     - not measured
-     - \-
+     - 0
+     - count
+     - met
+     - routed
    * - DET supply rejection (stretch)
      - 1 MHz, 3 corners
      - 23.9
@@ -371,7 +400,10 @@ The rows of the specification are given below.
      - unmet, stretch
      - extracted
 
-The model and the routed logic are not built, so their rows have no figure.
+In the run named above the logic bench ran the RTL around a behavioural ramp and comparator. A
+second run, on commit "Logic bench runs around the real-number model with an ideal converter's
+parameters", ran it around the real-number model and gave the same figures in every row, logic_bench
+and logic_reset included.
 
 4.2 Detector core
 -----------------
@@ -416,7 +448,7 @@ bench (extracted core), the others from the core bench.
      - 5.04
      - 6.99
      - ≤ 3
-     - %
+     - \%
      - unmet
      - schematic
    * - Capacitance at X (C_X)
@@ -447,7 +479,7 @@ bench (extracted core), the others from the core bench.
      - met
      - schematic
    * - Smaller pair current Ib
-     - no RF, 3 corners and 5 samples
+     - no RF, 3 corners
      - 1.83
      - 3.32
      - 4.97
@@ -455,14 +487,32 @@ bench (extracted core), the others from the core bench.
      - uA
      - unmet
      - schematic
+   * - Smaller pair current Ib
+     - no RF, 5 samples
+     - 2.88
+     - \-
+     - 3.83
+     - ≥ 3
+     - uA
+     - unmet
+     - schematic
    * - Larger pair current Ib
-     - no RF, 3 corners and 5 samples
+     - no RF, 3 corners
      - 2.53
      - 4.06
      - 5.57
      - ≤ 5
      - uA
      - unmet
+     - schematic
+   * - Larger pair current Ib
+     - no RF, 5 samples
+     - 3.40
+     - \-
+     - 4.73
+     - ≤ 5
+     - uA
+     - met
      - schematic
    * - Crossing figure F
      - i_pk(-24 dBm) / (2 pi f C_X n Ut), n = 1.3, ff_1v98_85C
@@ -492,10 +542,19 @@ bench (extracted core), the others from the core bench.
      - unmet
      - schematic, wiring
    * - Pedestal
-     - no RF, DET less V_R0 with the comparator offset, 3 corners and 5 samples
+     - no RF, DET less V_R0 with the comparator offset, 3 corners
      - 13.7
      - 31.5
      - 48.3
+     - 2 to 18
+     - mV
+     - unmet
+     - extracted
+   * - Pedestal
+     - the same, 5 samples
+     - 28.4
+     - \-
+     - 43.5
      - 2 to 18
      - mV
      - unmet
@@ -549,12 +608,21 @@ from the block benches.
      - met
      - schematic
    * - Segment ratio deviation from 2
-     - worst of four ratios, comparator on RAMP, 3 corners and 5 samples
+     - worst of four ratios, comparator on RAMP, 3 corners
      - 0.150
      - 0.201
+     - 0.415
+     - ≤ 0.5
+     - \%
+     - met
+     - schematic
+   * - Segment ratio deviation from 2
+     - the same, 5 samples
+     - 0.729
+     - \-
      - 1.652
      - ≤ 0.5
-     - %
+     - \%
      - unmet
      - schematic
    * - Step of the first conversion after wake
@@ -563,7 +631,7 @@ from the block benches.
      - 0.00004
      - 0.00028
      - ≤ 0.5
-     - %
+     - \%
      - met
      - schematic
    * - Ramp reset time constant
@@ -590,7 +658,7 @@ from the block benches.
      - 0.029
      - 0.230
      - ≤ 1
-     - %
+     - \%
      - met
      - schematic
    * - Ramp generator supply current
@@ -838,11 +906,118 @@ run is plotted below against the specification's 1 dB.
 
    Worst reading error from -24 to -4 dBm after the three-reading calibration, from the
    sign-off's ``spec/values.csv`` of the run named above (extracted core, schematic converter).
-   Made by ``doc/plots.py accuracy``.
+   Made by ``doc/plots.py``.
 
-The full transfer from -30 to +2 dBm in 0.5 dB steps, the calibration over 100 mismatch samples
-and the code histogram of a slow power ramp need the model, which is not built yet, so no such
-figure or plot is given here.
+4.5 Model records
+-----------------
+
+The records in this section are too long for transistor runs and come from the model. The
+real-number model ``rms_analog`` stands for the analog blocks around the logic's RTL in Icarus,
+with its parameters fitted to ngspice block runs of the extracted core and the schematic converter
+at each corner and mismatch sample. Its agreement with the transistors is the model row of
+section 4.1. The parameter files come from the ``model_corners`` and ``model_samples`` runs of
+``model/records.toml``, and every figure below was written from them by ``python3
+model/records.py --corners build/records/corners --samples build/records/samples --expect 100
+--out doc/records``, the last step of ``make records``. These runs are outside CI and were made on
+the same circuit as the run of section 4.1. The corner runs took 5 minutes 24 seconds on two cores
+and the 100 sample runs about 27 minutes on six.
+
+Each corner is calibrated by the three-reading law from its own no-RF, -20 and -4 dBm codes and
+read from -30 to +2 dBm in 0.5 dB steps. The table below gives the model's results (reading less
+applied power).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 22 22 20
+
+   * - Corner
+     - Codes at no RF, -20 and -4 dBm
+     - Worst error at the 11 powers, -24 to -4 dBm (dB)
+     - Worst error in 0.5 dB steps, -24 to -4 dBm (dB)
+     - Error at +2 dBm (dB)
+   * - tt
+     - 30, 39, 102
+     - 0.354 at -24 dBm
+     - -0.646 at -23 dBm
+     - -1.534
+   * - ss_1v62_m20C
+     - 14, 22, 102
+     - 0.933 at -24 dBm
+     - 0.933 at -24 dBm
+     - -1.848
+   * - ff_1v98_85C
+     - 44, 49, 98
+     - 0.363 at -14 dBm
+     - -1.026 at -23 dBm
+     - -1.452
+
+At the low end one code spans up to 1.5 dB, because -24 dBm lies only two to four codes above the
+no-RF code. At ff the code 46 covers -24.5 to -23 dBm, so -23 dBm reads 1.03 dB low in the model,
+between the 11 powers at which the specification's row is judged. From -30 to -28 dBm the ff code
+equals the no-RF code and has no reading. Above -4 dBm the readings fall low, because the core
+loses gain with level and the law cannot follow it.
+
+The model's DET and code against tap power at the three corners are plotted below, with the
+specification's range shaded.
+
+.. figure:: det_power.png
+   :width: 60 %
+
+   DET against tap power (model, ``doc/records/transfer.csv``). Made by ``doc/plots.py``.
+
+.. figure:: code_power.png
+   :width: 60 %
+
+   Code against tap power (model, ``doc/records/transfer.csv``). Made by ``doc/plots.py``.
+
+Each of 100 fixed-seed mismatch samples at tt is calibrated by its own no-RF, -20 and -4 dBm
+codes and read at the 11 powers from -24 to -4 dBm. All 100 samples were run, and each gave a
+calibration. The table below gives the model's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Worst error
+     - -1.556 dB, sample 48 at -24 dBm
+   * - Median of the samples' worst errors
+     - 0.39 dB
+   * - Samples over 1 dB
+     - 1 (sample 48)
+
+Sample 48 also reads -22 dBm 0.50 dB low, and every power from -20 dBm up within 0.16 dB. The
+reading error of every sample and corner is plotted below against the specification's 1 dB.
+
+.. figure:: error_power.png
+   :width: 60 %
+
+   Reading error after the three-reading calibration at the three corners and in the 100
+   mismatch samples (model, ``doc/records/transfer.csv`` and
+   ``doc/records/calibration_mismatch.csv``). Made by ``doc/plots.py``.
+
+The code histogram steps the tap amplitude of the tt parameter set once a conversion, linearly
+from that of -30 dBm to that of +2 dBm, over 6000 conversions. In the model every code from 31 to
+117 is hit and none between them is missing. Code 30 is the no-RF code, and +2 dBm does not reach
+full scale at tt. The hits of the four codes above each segment start, over those of the four
+below, are given in the table below. They differ from 2 because DET is not linear in the
+amplitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Segment start (code)
+     - Hit ratio
+   * - 64
+     - 1.86
+   * - 80
+     - 1.89
+   * - 96
+     - 1.97
+   * - 112
+     - 2.30
 
 5 Operating modes and timing
 ============================
@@ -850,7 +1025,8 @@ figure or plot is given here.
 5.1 Modes
 ---------
 
-The monitor has the modes below. OBS and FORCE act only while TM is high.
+The monitor has the modes below. OBS and FORCE act only while TM is high, and each passes a
+two-flop synchroniser of its own before it moves a mux gate.
 
 .. list-table::
    :header-rows: 1
@@ -911,6 +1087,9 @@ synchroniser before it powers the blocks up, and the ramp is held at V_R0 during
    * - TM rising to the first CODE and VALID
      - 189, plus up to one for the phase of TM
      - 5.906 us
+   * - OBS or FORCE changing to the first mux gate moving
+     - 3, plus up to one for the phase of the input
+     - 0.094 us
 
 The wake time measured from TM with -14 dBm present is 5.888 us at every corner (section 4.1).
 CODE and VALID are loaded together at the end of the first reset clock of a conversion, and CODE
@@ -918,6 +1097,11 @@ then holds for 138 clocks. The code is the count at which the synchronised
 rising edge of CMP arrived, less the synchroniser's two clocks of latency. A comparator that is
 already high in the last reset clock gives code 0 (underflow), and a conversion with no trip gives
 code 127 (overflow).
+
+The mux gates are break-before-make. When FORCE changes, the gate that opens moves on the third
+rising edge of CLK that follows, and the gate that closes moves one edge later, so DET never drives
+ATEST while the tester does. OBS moves only the ATEST gate, on the third edge. Lowering TM opens
+both gates at once.
 
 5.3 Code law
 ------------
@@ -1097,8 +1281,9 @@ The tool writes the following.
 The detector core ``rms_core`` is drawn with gdstk by ``layout/rms_core.py`` from its schematic.
 The common-gate pair sits beside its two replicas, the tail and DC source arrays have their
 replicas in the middle and a dummy at each end, the rectifier's mirrors are common-centroid with
-dummies, and R_f's five segments have a dummy at each end. The converter, mux, bias generator and
-logic are not drawn yet.
+dummies, and R_f's five segments have a dummy at each end. The logic is placed and routed by the
+kit's OpenROAD flow, and its slack and violations are given in section 4.1. The converter, mux and
+bias generator are not drawn yet, and the routed logic is not yet placed beside the core.
 
 The checks of the drawn core in the run named in section 4 are given below.
 

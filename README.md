@@ -171,7 +171,10 @@ Every RF run stays within its 6 minutes, the longest at 330 s. The spec step of
 `signoff/rms_monitor.toml` took 1490 s, and the whole `.ci/run` took 27 minutes 23 seconds (user
 time 174 minutes). The same RF runs took 23 to 35 % less time per microsecond in the run before
 the model and flow benches were added (19 minutes 52 seconds in all), so the longer times come from
-the busier machine, not from the circuit, and the margin to the 30 minutes of CI is small. The
+the busier machine, not from the circuit, and the margin to the 30 minutes of CI is small. A second
+`.ci/run` on a clean clone of commit "Logic bench runs around the real-number model with an ideal
+converter's parameters" gave the same figures in every row, took 23 minutes 54 seconds, and its
+longest RF run took 290 s. The
 earlier run of 56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that
 swept 1500 DC points, and its bypass saved only 12 % (failure notes).
 

@@ -110,13 +110,14 @@ fix of the failure note "Model: a negative offset held CMP high through the firs
 Each corner is calibrated by the three-reading law from its own no-RF, -20 and -4 dBm codes, and
 read from -30 to +2 dBm in 0.5 dB steps (`transfer.csv`). The table gives the results.
 
-| Corner | Codes, no RF, -20, -4 dBm | Worst error, -24 to -4 dBm | Worst error, whole range | Worst DET fit residual |
+| Corner | Codes, no RF, -20, -4 dBm | Worst error at the 11 powers, -24 to -4 dBm | Worst error, whole range | Worst DET fit residual |
 |---|---|---|---|---|
 | tt | 30, 39, 102 | 0.35 dB | 1.74 dB at -28 dBm | 0.93 mV |
 | ss_1v62_m20C | 14, 22, 102 | 0.93 dB at -24 dBm | 1.89 dB at -28 dBm | 4.87 mV at -1 dBm |
 | ff_1v98_85C | 44, 49, 98 | 0.36 dB | 2.05 dB at -25 dBm | 1.05 mV |
 
-At ss, -24 dBm lies only four codes above the no-RF code, and -24 to -23 dBm all read code 18,
+Between those powers the 0.5 dB steps read up to 0.65 dB low at tt and 1.03 dB low at ff, both at
+-23 dBm, where a code boundary falls. At ss, -24 dBm lies only four codes above the no-RF code, and -24 to -23 dBm all read code 18,
 which sets the 0.93 dB. Below -24 dBm every corner reads within a few codes of its no-RF code, so
 one code spans 0.5 to 2 dB there, and at ff -30 to -28 dBm read the no-RF code itself and have no
 reading. Above -4 dBm the readings fall low, by 1.45 to 1.85 dB at +2 dBm, where the core's gain loss
