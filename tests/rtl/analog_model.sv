@@ -21,8 +21,6 @@ module analog_model #(
     // parameter set puts V_P sixteen steps under V_R0, with k of 1 and no knee,
     // so DET can also stand under the ramp's start, as an underflow needs.
     localparam real UNDER = 16.0;
-    real  unit;
-    real  reset_level;
     real  rf_peak = 1.0;
     real  atest_in = 1.0;
     real  det, vin, ramp, atest_out, idd;
@@ -46,9 +44,7 @@ module analog_model #(
 
     initial begin
         #0;
-        unit = model.ramp_u;
-        reset_level = model.vr0;
-        if (model.det_vp != reset_level - UNDER * unit || model.det_k != 1.0 || model.det_c != 0.0
+        if (model.det_vp != model.vr0 - UNDER * model.ramp_u || model.det_k != 1.0 || model.det_c != 0.0
                 || model.det_q != 0.0)
             $fatal(1, "analog_model: the logic bench needs the ideal parameter set");
         if (model.ramp_clock != PERIOD || model.cmp_delay_slow[0] != CMP_DELAY)
