@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # acc.py : reading error over the power range, forced input
 # ---------------------------------------------------------------------------
-from rig import CALIBRATION, ERROR_BOUND_DB, cal, core_det, forced_codes, law_from_codes, reading_error_db
+from rig import (CALIBRATION, ERROR_BOUND_DB, cal, core_det, fine_step_volts, forced_codes, law_from_codes,
+                 reading_error_db)
 from spicerun import Conditions, bench_main, each
 
 POWERS = list(range(-24, -3, 2))
@@ -18,11 +19,9 @@ def core_error_db(dets):
 
 
 def pedestal_mv(dets, codes):
-    """Pedestal seen by the converter: the no-RF code's fine value in millivolts of the ramp.
-    The step comes from the forced -20 and -4 dBm levels, so the comparator's offset stays in."""
-    _, low, high = CALIBRATION
-    step = (dets[high] - dets[low]) / (cal.decode(codes[high]) - cal.decode(codes[low]))
-    return cal.decode(codes[None]) * step * 1e3
+    """Pedestal seen by the converter: the no-RF code's fine value in millivolts of the ramp,
+    so the comparator's offset stays in."""
+    return cal.decode(codes[None]) * fine_step_volts(dets, codes) * 1e3
 
 
 def label(power):

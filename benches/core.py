@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from measure import ERROR_BOUND_DB, MeasureError, peak_volts, read_table, window_mean
-from rig import RF_HZ, RF_MAX_STEP, rf_source
+from rig import CORE_RF, RF_HZ, rf_source
 from spicerun import ROOT, Conditions, SimulationError, bench_main, each, measures, run, subcircuits
 
 POWERS = list(range(-24, -3, 2))
@@ -243,10 +243,10 @@ def det_run(conditions, dbm, level, devices=()):
         rf_source(dbm),
         level,
         "xcore rfin det iref_core vddc vddc 0 core_level",
-        ".option klu",
+        CORE_RF.option(),
         ".control",
         "save " + " ".join(saved),
-        f"tran 10p {DET_STOP:g} 0 {RF_MAX_STEP:g}",
+        f"tran 10p {DET_STOP:g} 0 {CORE_RF.step:g}",
         "wrdata det.txt " + " ".join(saved),
         ".endc",
     ])

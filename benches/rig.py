@@ -4,7 +4,7 @@
 import re
 import sys
 
-from measure import ERROR_BOUND_DB, first_crossing, peak_volts, read_table, word_at
+from measure import ERROR_BOUND_DB, MeasureError, first_crossing, peak_volts, read_table, word_at
 from spicerun import ROOT, each, measures, run
 
 sys.path.insert(0, str(ROOT))
@@ -18,7 +18,6 @@ WAKE_CLOCKS = 189
 FIRST_RESET_CLOCKS = 2 + 48
 COUNT_START_CLOCKS = FIRST_RESET_CLOCKS + 8
 CONVERSION_CLOCKS = 138
-RF_MAX_STEP = 40e-12
 NO_RF_MAX_STEP = 1e-9
 # No run skips latent devices (bypass) or interpolates its output (interp). With bypass, the
 # ramp's slope in an RF run wanders by a factor of 2 from clock to clock, and with interp and a
@@ -26,6 +25,25 @@ NO_RF_MAX_STEP = 1e-9
 CODE_NODES = [f"code{k}" for k in range(7)]
 SAVED = CODE_NODES + ["valid", "tm", "clk", "xdut.cmp", "xdut.rrst", "xdut.det", "xdut.vin", "xdut.ramp"]
 CALIBRATION = (None, -20, -4)
+
+
+class RfSettings:
+    """Maximum step and relative tolerance of a transient with the tone on."""
+
+    def __init__(self, step, reltol):
+        self.step = step
+        self.reltol = reltol
+
+    def quarter(self):
+        return RfSettings(self.step / 4, self.reltol)
+
+    def option(self):
+        return f".option klu reltol={self.reltol:g}"
+
+
+# RF runs of the core alone and of the whole monitor
+CORE_RF = RfSettings(40e-12, 1e-3)
+MONITOR_RF = RfSettings(40e-12, 1e-3)
 
 
 def rf_source(dbm):
@@ -41,7 +59,7 @@ def rf_source(dbm):
 
 # ---- detector core alone ---------------------------------------------------
 
-def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
+def core_det(conditions, dbm, settings=CORE_RF, settle=250e-9, stop=300e-9):
     """Settled DET and V_R0 of the core with its bias, DET loaded by the open test mux, and the
     supply current of the core, bias_gen and the IBIAS source (negative, as ngspice gives it)."""
     body = "\n".join([
@@ -54,17 +72,17 @@ def core_det(conditions, dbm, settle=250e-9, stop=300e-9):
         "xcore rfin det iref_core vdd vdd 0 rms_core",
         "xtmux det vin atest 0 0 vdd 0 tmux",
         "ratest atest 0 1g",
-        ".option klu",
+        settings.option(),
         ".control",
         "save v(det) v(vr0) i(vdd)",
-        f"tran 10p {stop:g} 0 {RF_MAX_STEP:g}",
+        f"tran 10p {stop:g} 0 {settings.step:g}",
         f"meas tran det_mean avg v(det) from={settle:g} to={stop:g}",
         f"meas tran vr0_mean avg v(vr0) from={settle:g} to={stop:g}",
         f"meas tran idd_mean avg i(vdd) from={settle:g} to={stop:g}",
         ".endc",
     ])
     label = "norf" if dbm is None else f"{dbm:+g}dBm".replace("+", "p").replace("-", "m")
-    _, text = run(conditions, f"core_{label}", body)
+    _, text = run(conditions, f"core_{label}_{settings.step * 1e12:g}ps", body)
     return measures(text, ["det_mean", "vr0_mean", "idd_mean"])
 
 
@@ -105,9 +123,9 @@ def monitor(conditions, name, dbm=None, stop=None, force=None, obs=0, ripple=Non
         lines += ["catest atest 0 2p", "ratest atest 0 1g"]
     lines += [f"cload{k} code{k} 0 50f" for k in range(7)] + ["cloadv valid 0 50f"]
     lines += ["xdut vdd 0 rfin ibias clk tm obs force atest " + " ".join(CODE_NODES) + " valid rms_monitor"]
-    max_step = RF_MAX_STEP if (dbm is not None and rf_step) else NO_RF_MAX_STEP
+    max_step = MONITOR_RF.step if (dbm is not None and rf_step) else NO_RF_MAX_STEP
     lines += [
-        ".option klu",
+        MONITOR_RF.option(),
         ".control",
         "save " + " ".join(f"v({node})" for node in SAVED) + " i(vsup)",
     ]
@@ -164,9 +182,19 @@ def forced_codes(conditions, name, levels):
     return forced_run(conditions, name, levels)[1]
 
 
-def calibration_dets(conditions, powers=CALIBRATION):
+def calibration_dets(conditions, powers=CALIBRATION, settings=CORE_RF):
     """Settled DET of the core with no RF (None) and at each calibration power."""
-    return dict(zip(powers, (row["det_mean"] for row in each(lambda p: core_det(conditions, p), powers))))
+    return dict(zip(powers, (row["det_mean"] for row in each(lambda p: core_det(conditions, p, settings), powers))))
+
+
+def fine_step_volts(dets, codes):
+    """DET volts per fine step of the converter, from the DETs and forced codes at -20 and -4 dBm,
+    so the comparator's offset stays out of it."""
+    _, low, high = CALIBRATION
+    span = cal.decode(codes[high]) - cal.decode(codes[low])
+    if span <= 0:
+        raise MeasureError(f"forced codes do not rise from {low} to {high} dBm: {codes[low]} and {codes[high]}")
+    return (dets[high] - dets[low]) / span
 
 
 def law_from_codes(codes):

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # top.py : whole monitor from TM, calibrated by its own forced input
 # ---------------------------------------------------------------------------
-from rig import (CALIBRATION, CLOCK, CONVERSION_CLOCKS, TM_AT, WAKE_CLOCKS, calibration_dets,
+from rig import (CALIBRATION, CLOCK, CONVERSION_CLOCKS, MONITOR_RF, TM_AT, WAKE_CLOCKS, calibration_dets,
                  conversion_codes, forced_run, law_from_codes, monitor, reading_error_db)
 from spicerun import Conditions, bench_main, each
 from measure import crossings, first_crossing, reset_residual_u
@@ -14,8 +14,9 @@ def calibrate(conditions):
     """Forced conversions of the core's own DET: -4 dBm twice, then no RF and -20 dBm.
 
     The first two show the second conversion (repeat, comparator recovery from a full
-    ramp, reset residual), and the last three calibrate."""
-    dets = calibration_dets(conditions)
+    ramp, reset residual), and the last three calibrate. The core runs share the whole run's
+    RF step, so the step's error in DET falls on the calibration as on the reading."""
+    dets = calibration_dets(conditions, settings=MONITOR_RF)
     zero, low, high = CALIBRATION
     table, codes = forced_run(conditions, "forced", [dets[high], dets[high], dets[zero], dets[low]])
     law = law_from_codes({high: codes[0], zero: codes[2], low: codes[3]})

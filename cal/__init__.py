@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from .core import (BELOW_RANGE, Law, Line, calibrate, decode, errors, fit, peak_volts, read_dbm,
-                   solve_law)
+                   solve_law, width)
 
 __all__ = ["BELOW_RANGE", "Law", "Line", "calibrate", "decode", "errors", "fit", "peak_volts",
-           "read_dbm", "solve_law"]
+           "read_dbm", "solve_law", "width"]

@@ -81,13 +81,25 @@ def _check_dbm(power_dbm):
     return power_dbm
 
 
-def decode(code):
-    """Fine value at the middle of the step of a code."""
+def _segment(code):
+    """First code, step and starting fine value of the segment that holds a code."""
     code = _check_code(code)
     for first, step, start in reversed(SEGMENTS):
         if code >= first:
-            return start + step * (code - first) + step / 2
+            return first, step, start
     raise AssertionError("unreachable")
+
+
+def decode(code):
+    """Fine value at the middle of the step of a code."""
+    code = _check_code(code)
+    first, step, start = _segment(code)
+    return start + step * (code - first) + step / 2
+
+
+def width(code):
+    """Step of a code, in fine steps."""
+    return _segment(code)[1]
 
 
 def peak_volts(power_dbm):

@@ -6,6 +6,7 @@ import math
 import pytest
 
 import acc
+from measure import MeasureError
 from cal import Law, peak_volts
 
 
@@ -40,6 +41,7 @@ def test_pedestal_known_answer():
     assert acc.pedestal_mv(dets, codes) == pytest.approx(7.5 * 1.1, rel=1e-9)
 
 
-def test_pedestal_needs_rising_codes():
-    with pytest.raises(ZeroDivisionError):
-        acc.pedestal_mv({None: 0.0, -20: 0.1, -4: 0.2}, {None: 7, -20: 40, -4: 40})
+@pytest.mark.parametrize("high", [40, 39])
+def test_pedestal_needs_rising_codes(high):
+    with pytest.raises(MeasureError):
+        acc.pedestal_mv({None: 0.0, -20: 0.1, -4: 0.2}, {None: 7, -20: 40, -4: high})

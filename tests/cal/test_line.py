@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from cal import BELOW_RANGE, Line, decode, errors, fit, peak_volts, read_dbm
+from cal import BELOW_RANGE, Line, decode, errors, fit, peak_volts, read_dbm, width
 
 # Line through code 40 at -20 dBm and code 100 at -4 dBm
 LINE_A = 11.213278266781614
@@ -44,6 +44,22 @@ def test_decode_takes_numpy_integers():
 def test_decode_rejects(code):
     with pytest.raises(ValueError):
         decode(code)
+
+
+@pytest.mark.parametrize("code, expected", [(0, 1), (63, 1), (64, 2), (79, 2), (80, 4), (96, 8), (112, 16), (127, 16)])
+def test_width_known_values(code, expected):
+    assert width(code) == expected
+
+
+def test_width_is_the_gap_of_the_decoded_steps():
+    starts = [decode(code) - width(code) / 2 for code in range(128)]
+    assert all(starts[code] + width(code) == starts[code + 1] for code in range(127))
+
+
+@pytest.mark.parametrize("code", [-1, 128, 1.5, "64", None, True])
+def test_width_rejects(code):
+    with pytest.raises(ValueError):
+        width(code)
 
 
 # ---------------------------------------------------------------------------
