@@ -135,7 +135,8 @@ cells on the same supply.
      - inout
      - 0.05 to 0.75 V
      - Analog test pad. Carries DET with OBS, or drives the converter input with FORCE. The range
-       is the comparator's common-mode range.
+       is the comparator's common-mode range. A load on the pad lowers DET while OBS is high
+       (section 5.1).
    * - CODE[6:0]
      - digital
      - output
@@ -228,7 +229,8 @@ The rows of the specification are given below.
      - Status
      - View
    * - Reading error after calibration
-     - -24 to -4 dBm at 11 powers, settled DET forced into the converter, 3 corners and 5 samples
+     - -24 to -4 dBm at 11 powers, settled DET forced into the converter, no device noise, 3
+       corners and 5 samples
      - 0.331
      - 0.430
      - 0.595
@@ -237,7 +239,7 @@ The rows of the specification are given below.
      - met
      - extracted
    * - Reading error, whole circuit
-     - -14 dBm from TM, calibrated by its own forced conversions, 3 corners
+     - -14 dBm from TM, calibrated by its own forced conversions, no device noise, 3 corners
      - 0.194
      - 0.297
      - 0.578
@@ -246,7 +248,7 @@ The rows of the specification are given below.
      - met
      - extracted
    * - Reading error, whole circuit
-     - -24 and -4 dBm from TM, tt
+     - -24 and -4 dBm from TM, no device noise, tt
      - 0.000
      - \-
      - 0.355
@@ -399,6 +401,9 @@ The rows of the specification are given below.
      - dB
      - unmet, stretch
      - extracted
+
+The reading errors are those of the settled transfer, without device noise. Section 6.2 gives
+what that means for a single conversion and how the tester reads its codes.
 
 In the run named above the logic bench ran the RTL around a behavioural ramp and comparator. A
 second run, on commit "Logic bench runs around the real-number model with an ideal converter's
@@ -1052,7 +1057,9 @@ two-flop synchroniser of its own before it moves a mux gate.
      - 1
      - 1
      - 0
-     - As Conversion, and DET is also on ATEST.
+     - As Conversion, and DET is also on ATEST. A load on ATEST draws its current out of R_f and
+       lowers DET, so codes converted while observing are read only through a calibration made
+       in the same mode with the same load on the pad.
    * - Forced input
      - 1
      - x
@@ -1163,6 +1170,16 @@ Each tapped node is calibrated as follows.
 4. Read CODE at every power to be measured.
 5. Convert the codes with ``python3 -m cal codes.csv -o dbm.csv``.
 
+The accuracy of section 4.1 is that of the settled transfer without device noise, because the
+transient runs behind it carry none. Near -24 dBm, where one code spans more than 1 dB, a single
+conversion can read more than 1 dB off, and a calibration code that is one code off moves every
+later reading of the part. The tester therefore reads several conversions for each calibration
+reading and for each measured one, and gives the tool their median, which stays a whole code for
+an odd number of conversions.
+
+The three calibration readings hold only at the supply and temperature at which they were made,
+and are taken again when either changes.
+
 After each change of power, the code must come from a whole conversion made on the new power.
 CODE is therefore read at least 277 clocks (8.7 us) after the change, which covers the conversion
 in progress and one whole conversion after it.
@@ -1240,7 +1257,7 @@ The statuses are given below. Both are empty where the input cell is empty.
      - The code is 127.
 
 The status judges the printed reading. A part driven at exactly -24 or -4 dBm can therefore read
-just outside the range and be flagged, since the reading is accurate to 1 dB.
+just outside the range and be flagged, since only the settled transfer is held to within 1 dB.
 
 6.5 Errors
 ----------

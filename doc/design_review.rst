@@ -13,7 +13,8 @@ The plan was reviewed before design work by readers who took no part in it and w
 specification and the plan alone. Each finding below came with a failing case. The table keeps the
 case, its severity, the change made to the plan and the test or run that now covers it. A second
 reading of the plan later added the cases S1 and S2. The second review, made after the first
-channel ran at typical, gave the cases D1 to D7, C1 to C8 and P1 of section 3.
+channel ran at typical, gave the cases D1 to D7, C1 to C8 and P1 of section 3, to which later
+readings of the benches and the datasheet added N2.
 
 2 Findings
 ==========
@@ -196,4 +197,9 @@ or by the recorded run named. Whether a row is met today is in ``signoff/pending
      - m=N mult=N on plain copies, KLU, one RF conversion in top, clean and rippled runs stopped at
        the trip, one ngspice process per bench, no bypass (which also falsified the ramp).
      - CPU table of the README, from the CI run that it names
-
+   * - N2
+     - The datasheet held single conversions to 1 dB, whatever the supply, temperature or ATEST load.
+     - serious
+     - 1 dB claimed for the settled transfer alone. Median codes, and calibration repeated per supply,
+       temperature and ATEST load.
+     - datasheet text only

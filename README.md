@@ -100,17 +100,18 @@ corners. At ff devices with high resistors and capacitors the ramp's reset resid
 and the core drew 0.705 mA at -4 dBm against 0.7 mA, because its standard-pfet DC source rises to
 488 uA there. These cases are listed in `signoff/pending`.
 
-The channel reads every power from -24 to -4 dBm within the accuracy row at every corner and in
-every mismatch sample, and the first code comes 5.89 us after TM. The rectifier's mirrors now run
-at 4/7, which doubles k to 1.0 to 1.1 V/V in the core bench, and a fixed sink takes part of the
-doubled quiescent lift back out of DET, so the no-RF code stays in the ramp's first segment. The
-pedestal still spreads with the pair's quiescent current (about 14 mV at ss to 48 mV at ff), and
-the core's own budgets at node X (C_X, g_X, F, flatness, saturation margin, Ib) are missed as
-before (failure notes). The supply ripple moves the code by 2 LSB at tt and ss. DET's gain follows
-the supply through the PMOS cascode gate at X and the pair's replica feeds, and comp2's body effect
-couples 3 mV of each 50 mV step onto RAMP. Three attempts are recorded in the failure notes, and the
-best of them, which referred the cascode gate to ground, met the row at tt but not at ss and cost
-the core's gain. Every open item is listed with its figure in `signoff/pending`.
+The channel reads the eleven powers from -24 to -4 dBm in 2 dB steps within the accuracy row at the
+three corners and in the five fixed-seed mismatch samples at tt, and the first code comes 5.89 us
+after TM. The rectifier's mirrors now run at 4/7, which doubles k to 1.0 to 1.1 V/V in the core
+bench, and a fixed sink takes part of the doubled quiescent lift back out of DET, so the no-RF code
+stays in the ramp's first segment. The pedestal still spreads with the pair's quiescent current
+(about 14 mV at ss to 48 mV at ff), and the core's own budgets at node X (C_X, g_X, F, flatness,
+saturation margin, Ib) are missed as before (failure notes). The supply ripple moves the code by 2
+LSB at tt and ss. DET's gain follows the supply through the PMOS cascode gate at X and the pair's
+replica feeds, and comp2's body effect couples 3 mV of each 50 mV step onto RAMP. Three attempts are
+recorded in the failure notes, and the best of them, which referred the cascode gate to ground, met
+the row at tt but not at ss and cost the core's gain. Every open item is listed with its figure in
+`signoff/pending`.
 
 The real-number model (`model/`) runs the real `rtl/rms_ctrl.sv` in Icarus around the analog
 blocks' equations, with its parameters fitted in CI from block runs at the same corner, and reads
