@@ -86,12 +86,13 @@ crossings: rtl
 # failed block run leaves its parameter set out, and records.py then fails on
 # the count after writing what it has.
 SAMPLES ?= 100
+JOBS    ?= 2
 RECORDS  = build/records
 
 records: rtl layout
 	-RMS_WORKERS=1 signoff sim model/records.toml model_corners --corner tt,ss_1v62_m20C,ff_1v98_85C \
-	  -j 2 --out $(RECORDS)/corners
-	-RMS_WORKERS=1 signoff sim model/records.toml model_samples --samples $(SAMPLES) -j 2 --out $(RECORDS)/samples
+	  -j $(JOBS) --out $(RECORDS)/corners
+	-RMS_WORKERS=1 signoff sim model/records.toml model_samples --samples $(SAMPLES) -j $(JOBS) --out $(RECORDS)/samples
 	$(PYTHON) model/records.py --corners $(RECORDS)/corners --samples $(RECORDS)/samples \
 	  --expect $(SAMPLES) --out doc/records
 

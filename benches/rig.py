@@ -41,8 +41,11 @@ class RfSettings:
         return f".option klu reltol={self.reltol:g}"
 
 
-# RF runs of the core alone and of the whole monitor
-CORE_RF = RfSettings(40e-12, 1e-3)
+# The core's settled DET, on which the reading errors rest, runs at 10 ps with reltol 1e-4, which
+# the rf_step row holds against a quarter of that step. With ngspice's reltol of 1e-3, DET kept
+# moving by a step or more down to 1.25 ps. The whole monitor cannot afford 10 ps, so its RF
+# runs stay at 40 ps, and the core runs that calibrate them share its settings.
+CORE_RF = RfSettings(10e-12, 1e-4)
 MONITOR_RF = RfSettings(40e-12, 1e-3)
 
 

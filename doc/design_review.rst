@@ -14,7 +14,7 @@ specification and the plan alone. Each finding below came with a failing case. T
 case, its severity, the change made to the plan and the test or run that now covers it. A second
 reading of the plan later added the cases S1 and S2. The second review, made after the first
 channel ran at typical, gave the cases D1 to D7, C1 to C8 and P1 of section 3, to which later
-readings of the benches and the datasheet added N2.
+readings of the benches and the datasheet added N1 and N2.
 
 2 Findings
 ==========
@@ -197,6 +197,11 @@ or by the recorded run named. Whether a row is met today is in ``signoff/pending
      - m=N mult=N on plain copies, KLU, one RF conversion in top, clean and rippled runs stopped at
        the trip, one ngspice process per bench, no bypass (which also falsified the ramp).
      - CPU table of the README, from the CI run that it names
+   * - N1
+     - At 40 ps the core runs read DET up to 2.8 mV (2.7 code steps) low.
+     - serious
+     - Core runs at 10 ps, reltol 1e-4. Whole-monitor runs stay at 40 ps, calibrated at 40 ps.
+     - own row rf_step
    * - N2
      - The datasheet held single conversions to 1 dB, whatever the supply, temperature or ATEST load.
      - serious
