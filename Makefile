@@ -5,7 +5,7 @@ CONFIG  ?= signoff/rms_monitor.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 CORNERS  = tt ss_1v62_m20C ff_1v98_85C
-BENCHES  = acc cin ripple top idd sleep psrr rtl flow core loops startup rfstep
+BENCHES  = acc cin ripple top idd sleep psrr rtl flow core core_rf loops startup rfstep
 
 GATES    = build/rtl/rms_ctrl_gates.sp
 

@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # core.py : detector core figures at one corner
 # ---------------------------------------------------------------------------
+import argparse
 import math
 import re
 
@@ -13,6 +14,7 @@ from spicerun import ROOT, Conditions, SimulationError, bench_main, each, measur
 
 POWERS = list(range(-24, -3, 2))
 CALIBRATION = (-20, -4)
+HELD_POWERS = (-24, -4)
 SLOPE_N = 1.3
 BOLTZMANN_Q = 8.617333e-5
 
@@ -274,40 +276,16 @@ def tag(dbm):
 
 # ---- bench ------------------------------------------------------------------
 
-def main():
-    conditions = Conditions()
-    extracted = read_extracted()
-    level = core_level(extracted)
-    wiring = (drawn_wiring(extracted, "x"), drawn_wiring(extracted, "RFIN"))
-    devices = core_devices(open(conditions.netlist).read() + "\n" + level)
-    if not devices:
-        raise MeasureError("rms_core holds no MOS device")
-
+def node_figures(conditions, devices, wiring):
+    """Node X with no RF and the stage's gain into X held, at -24 and -4 dBm."""
     node = node_x(conditions, devices, wiring)
     vx = node["vx_v"]
-
-    def job(item):
-        kind, dbm = item
-        if kind == "held":
-            return held_gain(conditions, dbm, vx, wiring)
-        return det_run(conditions, dbm, level, devices if dbm == CALIBRATION[1] else ())
-
-    jobs = [("held", -24), ("held", -4), ("det", None)] + [("det", p) for p in POWERS]
-    results = each(job, jobs)
-    (g_low, i_low), (g_high, _) = results[0], results[1]
-    dets = dict(zip([None] + POWERS, results[2:]))
+    (g_low, i_low), (g_high, _) = each(lambda dbm: held_gain(conditions, dbm, vx, wiring), HELD_POWERS)
 
     omega = 2 * math.pi * RF_HZ
     c_x = node["b_all"] / omega
     ut = BOLTZMANN_Q * (conditions.temp + 273.15)
     ib = (node["in_a"], node["ip_a"])
-    strongest = dets[CALIBRATION[1]]
-    margins = strongest["margins"]
-    if not margins:
-        raise MeasureError("no conducting device in the margin run")
-    tightest = min(margins, key=margins.get)
-    a_low, a_high = (peak_volts(p) for p in CALIBRATION)
-    slope = (dets[CALIBRATION[1]]["det"] - dets[CALIBRATION[0]]["det"]) / (a_high - a_low)
 
     print(f"* X held at {vx:.4f} V; {len(devices)} MOS instances in rms_core's blocks")
     print(f"* drawn wiring from the extraction: {wiring[0] * 1e15:.2f} fF on X, {wiring[1] * 1e15:.2f} fF on RFIN")
@@ -329,6 +307,22 @@ def main():
     print(f"dc_x_ua = {node['dc_x_a'] * 1e6:.4f}")
     print(f"dc_x_per_ib = {abs(node['dc_x_a']) / min(ib):.4f}")
     print(f"class_a_ua = {node['class_a_a'] * 1e6:.2f}")
+
+
+def settled_figures(conditions, level, devices):
+    """Settled DET with no RF and at every power, the margins at -4 dBm and the law's error."""
+    powers = [None] + POWERS
+    results = each(lambda dbm: det_run(conditions, dbm, level, devices if dbm == CALIBRATION[1] else ()), powers)
+    dets = dict(zip(powers, results))
+
+    strongest = dets[CALIBRATION[1]]
+    margins = strongest["margins"]
+    if not margins:
+        raise MeasureError("no conducting device in the margin run")
+    tightest = min(margins, key=margins.get)
+    a_low, a_high = (peak_volts(p) for p in CALIBRATION)
+    slope = (dets[CALIBRATION[1]]["det"] - dets[CALIBRATION[0]]["det"]) / (a_high - a_low)
+
     print(f"icore_ma = {strongest['icore'] * 1e3:.4f}")
     for path in sorted(margins, key=margins.get)[:4]:
         print(f"* margin {margins[path] * 1e3:.1f} mV in {path}")
@@ -354,6 +348,22 @@ def main():
         print(f"core_err_db = {ERROR_BOUND_DB:.4f}")
         return
     print(f"core_err_db = {law_error_db(law, {p: dets[p]['det'] for p in POWERS}):.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rf", action="store_true", help="the settled DET runs in place of node X and the held gain")
+    settled = parser.parse_args().rf
+    conditions = Conditions()
+    extracted = read_extracted()
+    level = core_level(extracted)
+    devices = core_devices(open(conditions.netlist).read() + "\n" + level)
+    if not devices:
+        raise MeasureError("rms_core holds no MOS device")
+    if settled:
+        settled_figures(conditions, level, devices)
+    else:
+        node_figures(conditions, devices, (drawn_wiring(extracted, "x"), drawn_wiring(extracted, "RFIN")))
 
 
 if __name__ == "__main__":

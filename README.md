@@ -144,7 +144,7 @@ The commands below build and check the IP.
 |---|---|
 | `make signoff` | the main job: builds the logic and the drawn core, then runs `signoff run` on `signoff/rms_core.toml` and `signoff/rms_monitor.toml` |
 | `make test` | unit tests of the calibration, the bench measurements and the layout scripts, and the Icarus benches on the RTL and on the mapped netlist |
-| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, flow, core, loops, startup, rfstep) |
+| `make bench-NAME CORNER=tt` | one bench at one corner while designing (acc, cin, ripple, top, idd, sleep, psrr, rtl, flow, core, core_rf, loops, startup, rfstep) |
 | `make flow` | routes the logic through OpenROAD and writes its netlist and parasitics into `flow/` |
 | `make records` | the model's full transfer, mismatch calibration and code histogram in `doc/records/`, outside CI |
 | `python3 -m cal CODES.csv -o DBM.csv` | reads a tester's codes as dBm through each part's three-reading calibration (datasheet, section 6) |
