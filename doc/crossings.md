@@ -7,10 +7,9 @@ the sign-off's own, copied as printed.
 ## rms_core, bench core, ss_1v98_m20C
 
 ```
-core ss_1v98_m20C: g_low_ms=1.3135, g_high_ms=1.2539, flatness_pct=4.539, cx_ff=43.353, gx_us=162.65, f_ratio=1.411, in_ua=3.4707, ip_ua=2.7657, ib_min_ua=2.7657, ib_max_ua=3.4707, dc_x_ua=-0.7049, dc_x_per_ib=0.2549, class_a_ua=367.98, icore_ma=0.5752, sat_margin_mv=-23.1, det_norf_v=0.1195, det_m4_v=0.42391, k_vv=1.7335, settle_mv=0.029, core_err_db=0.1363
+core ss_1v98_m20C: g_low_ms=1.3135, g_high_ms=1.2539, flatness_pct=4.539, cx_ff=43.353, gx_us=162.65, f_ratio=1.411, in_ua=3.4707, ip_ua=2.7657, ib_min_ua=2.7657, ib_max_ua=3.4707, dc_x_ua=-0.7049, dc_x_per_ib=0.2549, class_a_ua=367.98
 row core_class_a_min, met on the schematic: 367.98 uA (at least 280) at ss_1v98_m20C
 row core_class_a_max, met on the schematic: 367.98 uA (at most 500) at ss_1v98_m20C
-row core_current, met on the schematic: 0.5752 mA (at most 0.7) at ss_1v98_m20C
 row core_flatness, missed on the schematic: 4.539 % (at most 3) at ss_1v98_m20C
 row core_cx, missed on the schematic: 43.353 fF (at most 16) at ss_1v98_m20C
 row core_gx, missed on the schematic: 162.646 uS (at most 60) at ss_1v98_m20C
@@ -18,17 +17,14 @@ row core_dc_x, met on the schematic: 0.2549 Ib (at most 1) at ss_1v98_m20C
 row core_ib_min, missed on the schematic: 2.7657 uA (at least 3) at ss_1v98_m20C
 row core_ib_max, met on the schematic: 3.4707 uA (at most 5) at ss_1v98_m20C
 row core_f_ratio, missed on the schematic: 1.411 (at least 2.4) at ss_1v98_m20C
-row core_saturation, missed on the schematic: -23.1 mV (at least 50) at ss_1v98_m20C
-row core_error, met on the schematic: 0.1363 dB (at most 0.3) at ss_1v98_m20C
 ```
 
 ## rms_core, bench core, ff_1v62_85C
 
 ```
-core ff_1v62_85C: g_low_ms=1.1884, g_high_ms=1.1298, flatness_pct=4.929, cx_ff=50.717, gx_us=394.7, f_ratio=0.771, in_ua=4.8349, ip_ua=4.0671, ib_min_ua=4.0671, ib_max_ua=4.8349, dc_x_ua=-0.7678, dc_x_per_ib=0.1888, class_a_ua=422.89, icore_ma=0.6071, sat_margin_mv=-265.43, det_norf_v=0.11423, det_m4_v=0.22376, k_vv=0.6242, settle_mv=0.005, core_err_db=0.1905
+core ff_1v62_85C: g_low_ms=1.1884, g_high_ms=1.1298, flatness_pct=4.929, cx_ff=50.717, gx_us=394.7, f_ratio=0.771, in_ua=4.8349, ip_ua=4.0671, ib_min_ua=4.0671, ib_max_ua=4.8349, dc_x_ua=-0.7678, dc_x_per_ib=0.1888, class_a_ua=422.89
 row core_class_a_min, met on the schematic: 422.89 uA (at least 280) at ff_1v62_85C
 row core_class_a_max, met on the schematic: 422.89 uA (at most 500) at ff_1v62_85C
-row core_current, met on the schematic: 0.6071 mA (at most 0.7) at ff_1v62_85C
 row core_flatness, missed on the schematic: 4.929 % (at most 3) at ff_1v62_85C
 row core_cx, missed on the schematic: 50.717 fF (at most 16) at ff_1v62_85C
 row core_gx, missed on the schematic: 394.698 uS (at most 60) at ff_1v62_85C
@@ -36,17 +32,14 @@ row core_dc_x, met on the schematic: 0.1888 Ib (at most 1) at ff_1v62_85C
 row core_ib_min, met on the schematic: 4.0671 uA (at least 3) at ff_1v62_85C
 row core_ib_max, met on the schematic: 4.8349 uA (at most 5) at ff_1v62_85C
 row core_f_ratio, missed on the schematic: 0.771 (at least 2.4) at ff_1v62_85C
-row core_saturation, missed on the schematic: -265.43 mV (at least 50) at ff_1v62_85C
-row core_error, met on the schematic: 0.1905 dB (at most 0.3) at ff_1v62_85C
 ```
 
 ## rms_core, bench core, ss_passives_low
 
 ```
-core ss_passives_low: g_low_ms=1.0191, g_high_ms=0.9588, flatness_pct=5.912, cx_ff=42.814, gx_us=159.35, f_ratio=1.108, in_ua=2.3397, ip_ua=1.803, ib_min_ua=1.803, ib_max_ua=2.3397, dc_x_ua=-0.5368, dc_x_per_ib=0.2977, class_a_ua=306.16, icore_ma=0.4671, sat_margin_mv=-3.61, det_norf_v=0.08159, det_m4_v=0.22, k_vv=0.7949, settle_mv=0.009, core_err_db=0.1368
+core ss_passives_low: g_low_ms=1.0191, g_high_ms=0.9588, flatness_pct=5.912, cx_ff=42.814, gx_us=159.35, f_ratio=1.108, in_ua=2.3397, ip_ua=1.803, ib_min_ua=1.803, ib_max_ua=2.3397, dc_x_ua=-0.5368, dc_x_per_ib=0.2977, class_a_ua=306.16
 row core_class_a_min, met on the schematic: 306.16 uA (at least 280) at ss_passives_low
 row core_class_a_max, met on the schematic: 306.16 uA (at most 500) at ss_passives_low
-row core_current, met on the schematic: 0.4671 mA (at most 0.7) at ss_passives_low
 row core_flatness, missed on the schematic: 5.912 % (at most 3) at ss_passives_low
 row core_cx, missed on the schematic: 42.814 fF (at most 16) at ss_passives_low
 row core_gx, missed on the schematic: 159.353 uS (at most 60) at ss_passives_low
@@ -54,17 +47,14 @@ row core_dc_x, met on the schematic: 0.2977 Ib (at most 1) at ss_passives_low
 row core_ib_min, missed on the schematic: 1.803 uA (at least 3) at ss_passives_low
 row core_ib_max, met on the schematic: 2.3397 uA (at most 5) at ss_passives_low
 row core_f_ratio, missed on the schematic: 1.108 (at least 2.4) at ss_passives_low
-row core_saturation, missed on the schematic: -3.61 mV (at least 50) at ss_passives_low
-row core_error, met on the schematic: 0.1368 dB (at most 0.3) at ss_passives_low
 ```
 
 ## rms_core, bench core, ff_passives_high
 
 ```
-core ff_passives_high: g_low_ms=1.6012, g_high_ms=1.5271, flatness_pct=4.625, cx_ff=56.46, gx_us=456.69, f_ratio=0.933, in_ua=6.3689, ip_ua=5.1688, ib_min_ua=5.1688, ib_max_ua=6.3689, dc_x_ua=-1.2001, dc_x_per_ib=0.2322, class_a_ua=487.63, icore_ma=0.7053, sat_margin_mv=-354.47, det_norf_v=0.16883, det_m4_v=0.38692, k_vv=1.24, settle_mv=0.002, core_err_db=0.1032
+core ff_passives_high: g_low_ms=1.6012, g_high_ms=1.5271, flatness_pct=4.625, cx_ff=56.46, gx_us=456.69, f_ratio=0.933, in_ua=6.3689, ip_ua=5.1688, ib_min_ua=5.1688, ib_max_ua=6.3689, dc_x_ua=-1.2001, dc_x_per_ib=0.2322, class_a_ua=487.63
 row core_class_a_min, met on the schematic: 487.63 uA (at least 280) at ff_passives_high
 row core_class_a_max, met on the schematic: 487.63 uA (at most 500) at ff_passives_high
-row core_current, missed on the schematic: 0.7053 mA (at most 0.7) at ff_passives_high
 row core_flatness, missed on the schematic: 4.625 % (at most 3) at ff_passives_high
 row core_cx, missed on the schematic: 56.46 fF (at most 16) at ff_passives_high
 row core_gx, missed on the schematic: 456.686 uS (at most 60) at ff_passives_high
@@ -72,6 +62,40 @@ row core_dc_x, met on the schematic: 0.2322 Ib (at most 1) at ff_passives_high
 row core_ib_min, met on the schematic: 5.1688 uA (at least 3) at ff_passives_high
 row core_ib_max, missed on the schematic: 6.3689 uA (at most 5) at ff_passives_high
 row core_f_ratio, missed on the schematic: 0.933 (at least 2.4) at ff_passives_high
+```
+
+## rms_core, bench core_rf, ss_1v98_m20C
+
+```
+core_rf ss_1v98_m20C: icore_ma=0.5752, sat_margin_mv=-23.1, det_norf_v=0.1195, det_m4_v=0.42391, k_vv=1.7335, settle_mv=0.029, core_err_db=0.1363
+row core_current, met on the schematic: 0.5752 mA (at most 0.7) at ss_1v98_m20C
+row core_saturation, missed on the schematic: -23.1 mV (at least 50) at ss_1v98_m20C
+row core_error, met on the schematic: 0.1363 dB (at most 0.3) at ss_1v98_m20C
+```
+
+## rms_core, bench core_rf, ff_1v62_85C
+
+```
+core_rf ff_1v62_85C: icore_ma=0.6071, sat_margin_mv=-265.43, det_norf_v=0.11423, det_m4_v=0.22376, k_vv=0.6242, settle_mv=0.005, core_err_db=0.1905
+row core_current, met on the schematic: 0.6071 mA (at most 0.7) at ff_1v62_85C
+row core_saturation, missed on the schematic: -265.43 mV (at least 50) at ff_1v62_85C
+row core_error, met on the schematic: 0.1905 dB (at most 0.3) at ff_1v62_85C
+```
+
+## rms_core, bench core_rf, ss_passives_low
+
+```
+core_rf ss_passives_low: icore_ma=0.4671, sat_margin_mv=-3.61, det_norf_v=0.08159, det_m4_v=0.22, k_vv=0.7949, settle_mv=0.009, core_err_db=0.1368
+row core_current, met on the schematic: 0.4671 mA (at most 0.7) at ss_passives_low
+row core_saturation, missed on the schematic: -3.61 mV (at least 50) at ss_passives_low
+row core_error, met on the schematic: 0.1368 dB (at most 0.3) at ss_passives_low
+```
+
+## rms_core, bench core_rf, ff_passives_high
+
+```
+core_rf ff_passives_high: icore_ma=0.7053, sat_margin_mv=-354.47, det_norf_v=0.16883, det_m4_v=0.38692, k_vv=1.24, settle_mv=0.002, core_err_db=0.1032
+row core_current, missed on the schematic: 0.7053 mA (at most 0.7) at ff_passives_high
 row core_saturation, missed on the schematic: -354.47 mV (at least 50) at ff_passives_high
 row core_error, met on the schematic: 0.1032 dB (at most 0.3) at ff_passives_high
 ```
