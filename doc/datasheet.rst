@@ -173,6 +173,13 @@ simulated:
 - **model** is the real-number model of section 4.5 with its parameters from block runs at the
   same corner.
 
+The runs of the core alone with the tone (the acc, rfstep and core_rf benches and the model's block
+runs) integrate it at a 10 ps maximum step with reltol 1e-4, which the DET shift row of section 4.2
+holds against a quarter of that step. The whole-circuit runs with the tone (whole-circuit reading,
+supply ripple and test current) use 40 ps, which that row does not hold. The whole-circuit reading
+is therefore calibrated by core runs at the same 40 ps, so the step's error falls on calibration
+and reading alike.
+
 The rows were simulated at the corners below that their Conditions name ("3 corners" is all three),
 and where the Conditions name samples, in a fixed-seed run of five mismatch samples at tt.
 
@@ -231,9 +238,9 @@ The rows of the specification are given below.
    * - Reading error after calibration
      - -24 to -4 dBm at 11 powers, settled DET forced into the converter, no device noise, 3
        corners and 5 samples
-     - 0.331
-     - 0.430
-     - 0.595
+     - 0.308
+     - 0.354
+     - 0.872
      - ≤ 1
      - dB
      - met
@@ -394,27 +401,24 @@ The rows of the specification are given below.
      - extracted
    * - Reading error to 0 dBm (stretch)
      - -24 to 0 dBm at 13 powers, 3 corners
-     - 0.756
-     - 0.756
-     - 1.085
+     - 0.609
+     - 0.609
+     - 0.934
      - ≤ 1
      - dB
-     - unmet, stretch
+     - met, stretch
      - extracted
 
 The reading errors are those of the settled transfer, without device noise. Section 6.2 gives
 what that means for a single conversion and how the tester reads its codes.
 
-In the run named above the logic bench ran the RTL around a behavioural ramp and comparator. A
-second run, on commit "Logic bench runs around the real-number model with an ideal converter's
-parameters", ran it around the real-number model and gave the same figures in every row, logic_bench
-and logic_reset included.
-
 4.2 Detector core
 -----------------
 
 The table below gives the detector core's own budgets. The pedestal and DET rows come from the acc
-bench (extracted core), the others from the core bench.
+bench and the DET shift from the rfstep bench (both extracted core). The supply current,
+saturation margin and law rows come from the core's settled DET runs (core_rf), the others from
+the core bench.
 
 .. list-table::
    :header-rows: 1
@@ -440,9 +444,9 @@ bench (extracted core), the others from the core bench.
      - schematic
    * - Core supply current
      - -4 dBm, reference included, 3 corners
-     - 0.474
-     - 0.590
-     - 0.695
+     - 0.475
+     - 0.591
+     - 0.696
      - ≤ 0.7
      - mA
      - met
@@ -530,7 +534,7 @@ bench (extracted core), the others from the core bench.
      - schematic, wiring
    * - Saturation margin
      - every conducting core device at the -4 dBm peaks, ss_1v62_m20C
-     - -81.9
+     - -84.8
      - \-
      - \-
      - ≥ 50
@@ -539,27 +543,36 @@ bench (extracted core), the others from the core bench.
      - schematic
    * - Core error through the law
      - -24 to -4 dBm, before quantisation, 3 corners
-     - 0.322
-     - 0.378
-     - 0.602
+     - 0.098
+     - 0.098
+     - 0.186
      - ≤ 0.3
      - dB
-     - unmet
+     - met
      - schematic, wiring
+   * - DET shift, 10 ps against 2.5 ps
+     - -20 and -14 dBm, in code steps at that level, 3 corners
+     - 0.228
+     - 0.352
+     - 0.352
+     - ≤ 0.5
+     - step
+     - met
+     - extracted
    * - Pedestal
      - no RF, DET less V_R0 with the comparator offset, 3 corners
-     - 13.7
-     - 31.5
-     - 48.3
+     - 14.0
+     - 32.0
+     - 49.3
      - 2 to 18
      - mV
      - unmet
      - extracted
    * - Pedestal
      - the same, 5 samples
-     - 28.4
+     - 27.3
      - \-
-     - 43.5
+     - 42.3
      - 2 to 18
      - mV
      - unmet
@@ -575,9 +588,9 @@ bench (extracted core), the others from the core bench.
      - extracted
    * - DET at -4 dBm
      - acc bench, 3 corners and 5 samples
-     - 0.2774
-     - 0.3060
-     - 0.3297
+     - 0.2800
+     - 0.3089
+     - 0.3331
      - \-
      - V
      - \-
@@ -812,75 +825,75 @@ same readings from these codes.
      - 43
      - \-
    * - -24
-     - 33
-     - -0.355
-     - 17
-     - -0.330
+     - 34
+     - 0.354
+     - 18
+     - 0.383
      - 45
-     - -0.025
+     - -0.872
    * - -22
-     - 35
-     - -0.098
-     - 19
-     - -0.084
-     - 46
-     - -0.249
+     - 36
+     - 0.165
+     - 20
+     - 0.182
+     - 47
+     - 0.189
    * - -20
-     - 38
+     - 39
      - 0.000
-     - 22
+     - 23
      - 0.000
-     - 48
+     - 49
      - 0.000
    * - -18
-     - 43
-     - 0.202
-     - 27
-     - 0.178
-     - 51
-     - 0.086
+     - 44
+     - 0.040
+     - 28
+     - 0.012
+     - 52
+     - -0.165
    * - -16
      - 51
-     - 0.430
-     - 34
-     - 0.145
-     - 56
-     - 0.269
+     - -0.035
+     - 35
+     - -0.101
+     - 57
+     - -0.125
    * - -14
-     - 61
-     - 0.297
-     - 45
-     - 0.194
+     - 62
+     - 0.039
+     - 46
+     - -0.080
      - 64
-     - 0.577
+     - -0.087
    * - -12
      - 70
-     - 0.316
-     - 61
-     - 0.206
+     - -0.034
+     - 63
+     - 0.052
      - 69
-     - 0.377
+     - -0.205
    * - -10
      - 80
-     - 0.262
-     - 74
-     - 0.250
+     - -0.010
+     - 75
+     - 0.114
      - 77
-     - 0.377
+     - -0.086
    * - -8
      - 87
-     - 0.170
+     - -0.015
      - 85
-     - 0.287
-     - 83
-     - 0.082
+     - 0.093
+     - 84
+     - 0.070
    * - -6
      - 96
-     - 0.116
-     - 95
-     - 0.115
+     - 0.025
+     - 96
+     - 0.264
      - 91
-     - 0.170
+     - 0.004
    * - -4
      - 102
      - 0.000
@@ -889,22 +902,24 @@ same readings from these codes.
      - 98
      - 0.000
    * - -2
-     - 108
-     - -0.493
      - 109
-     - -0.454
+     - -0.187
+     - 109
+     - -0.372
      - 103
-     - -0.487
+     - -0.348
    * - 0
      - 114
-     - -0.756
+     - -0.609
      - 114
-     - -1.085
-     - 109
-     - -1.010
+     - -0.934
+     - 110
+     - -0.497
 
-The worst reading error from -24 to -4 dBm at each corner and in each mismatch sample of the same
-run is plotted below against the specification's 1 dB.
+At ff_1v98_85C code 45 spans 2.2 dB, from -26.1 to -23.9 dBm, because -24 dBm lies only two
+codes above the no-RF code. -24 dBm falls near the top of that code and reads 0.87 dB low, the
+largest error of the range. The worst reading error from -24 to -4 dBm at each corner and in each
+mismatch sample of the same run is plotted below against the specification's 1 dB.
 
 .. figure:: signoff_accuracy.png
    :width: 60 %
@@ -924,8 +939,8 @@ section 4.1. The parameter files come from the ``model_corners`` and ``model_sam
 ``model/records.toml``, and every figure below was written from them by ``python3
 model/records.py --corners build/records/corners --samples build/records/samples --expect 100
 --out doc/records``, the last step of ``make records``. These runs are outside CI and were made on
-the same circuit as the run of section 4.1. The corner runs took 5 minutes 24 seconds on two cores
-and the 100 sample runs about 27 minutes on six.
+the same circuit and benches as the run of section 4.1. ``make records JOBS=6`` took 55 minutes on
+six cores.
 
 Each corner is calibrated by the three-reading law from its own no-RF, -20 and -4 dBm codes and
 read from -30 to +2 dBm in 0.5 dB steps. The table below gives the model's results (reading less
@@ -943,24 +958,26 @@ applied power).
    * - tt
      - 30, 39, 102
      - 0.354 at -24 dBm
-     - -0.646 at -23 dBm
-     - -1.534
+     - 0.359 at -21.5 dBm
+     - -1.204
    * - ss_1v62_m20C
-     - 14, 22, 102
-     - 0.933 at -24 dBm
-     - 0.933 at -24 dBm
-     - -1.848
+     - 15, 23, 102
+     - 0.337 at -10 dBm
+     - -0.832 at -23.5 dBm
+     - -1.822
    * - ff_1v98_85C
-     - 44, 49, 98
-     - 0.363 at -14 dBm
-     - -1.026 at -23 dBm
-     - -1.452
+     - 44, 50, 98
+     - -1.088 at -22 dBm
+     - -1.375 at -23.5 dBm
+     - -1.049
 
 At the low end one code spans up to 1.5 dB, because -24 dBm lies only two to four codes above the
-no-RF code. At ff the code 46 covers -24.5 to -23 dBm, so -23 dBm reads 1.03 dB low in the model,
-between the 11 powers at which the specification's row is judged. From -30 to -28 dBm the ff code
-equals the no-RF code and has no reading. Above -4 dBm the readings fall low, because the core
-loses gain with level and the law cannot follow it.
+no-RF code. At ff codes 46 and 47 each span 1.5 dB, so the model reads -22 dBm, one of the 11
+powers at which the specification's row is judged, 1.09 dB low, and -23.5 dBm 1.38 dB low. The
+model is compared with the transistors at tt alone, and the specification's accuracy figures are
+the transistor converter's of section 4.1. From -30 to -29 dBm the ff code equals the no-RF code
+and has no reading. Above -4 dBm the readings fall low, because the core loses gain with level and
+the law cannot follow it.
 
 The model's DET and code against tap power at the three corners are plotted below, with the
 specification's range shaded.
@@ -986,14 +1003,14 @@ calibration. The table below gives the model's results.
    * - Figure
      - Value
    * - Worst error
-     - -1.556 dB, sample 48 at -24 dBm
+     - -0.943 dB, sample 38 at -24 dBm
    * - Median of the samples' worst errors
      - 0.39 dB
    * - Samples over 1 dB
-     - 1 (sample 48)
+     - 0
 
-Sample 48 also reads -22 dBm 0.50 dB low, and every power from -20 dBm up within 0.16 dB. The
-reading error of every sample and corner is plotted below against the specification's 1 dB.
+Sample 38 reads every power from -22 dBm up within 0.16 dB. The reading error of every sample
+and corner is plotted below against the specification's 1 dB.
 
 .. figure:: error_power.png
    :width: 60 %
@@ -1004,7 +1021,7 @@ reading error of every sample and corner is plotted below against the specificat
 
 The code histogram steps the tap amplitude of the tt parameter set once a conversion, linearly
 from that of -30 dBm to that of +2 dBm, over 6000 conversions. In the model every code from 31 to
-117 is hit and none between them is missing. Code 30 is the no-RF code, and +2 dBm does not reach
+118 is hit and none between them is missing. Code 30 is the no-RF code, and +2 dBm does not reach
 full scale at tt. The hits of the four codes above each segment start, over those of the four
 below, are given in the table below. They differ from 2 because DET is not linear in the
 amplitude.
@@ -1018,11 +1035,11 @@ amplitude.
    * - 64
      - 1.86
    * - 80
-     - 1.89
+     - 1.90
    * - 96
-     - 1.97
+     - 1.98
    * - 112
-     - 2.30
+     - 2.25
 
 5 Operating modes and timing
 ============================
@@ -1283,14 +1300,14 @@ The input below holds the tt codes of the acc bench of section 4.4, with the cod
 .. code-block:: text
 
     device,tap,cal_no_rf,cal_m20dbm,cal_m4dbm,code_a,code_b
-    P1,lna_in,30,38,102,61,33
+    P1,lna_in,30,39,102,62,34
 
 The tool writes the following.
 
 .. code-block:: text
 
     device,tap,dbm_a,status_a,dbm_b,status_b
-    P1,lna_in,-13.703,ok,-24.355,below_range
+    P1,lna_in,-13.961,ok,-23.646,ok
 
 7 Layout
 ========

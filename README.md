@@ -44,13 +44,13 @@ the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a c
 and a planted ramp fault", on 8 cores, which took 27 minutes 23 seconds. The channel rows simulate
 the extracted core (Magic, C only) with the schematic converter, although the sign-off's table
 labels them schematic. The core, loops and converter block rows run on the blocks' schematics, and
-the core bench adds the drawn wiring of X and RFIN from the extraction. Only model_agreement comes
+the core benches add the drawn wiring of X and RFIN from the extraction. Only model_agreement comes
 from the real-number model, which it compares with the transistors.
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| accuracy (acc.err_db) | 1 dB | 0.578 dB | ff_1v98_85C (0.33 dB at the best corner) | extracted | met |
-| accuracy_mismatch, 5 samples | 1 dB | 0.595 dB | tt sample 2 (0.37 to 0.60 dB) | extracted | met |
+| accuracy (acc.err_db) | 1 dB | 0.872 dB | ff_1v98_85C, -24 dBm (0.35 dB at the best corner) | extracted | met |
+| accuracy_mismatch, 5 samples | 1 dB | 0.392 dB | tt sample 5 (0.31 to 0.39 dB) | extracted | met |
 | input_cap (cin.c_ff, on and off) | 40 fF | 10.4 fF | ss_1v62_m20C | extracted | met |
 | supply_ripple (ripple.dcode_lsb) | 1 LSB | 2 LSB | tt and ss (1 LSB at ff) | extracted | missed |
 | wake_time (top.t_valid_us) | 8 us | 5.89 us | ss_1v62_m20C | extracted | met |
@@ -65,7 +65,7 @@ from the real-number model, which it compares with the transistors.
 | flow_setup, flow_hold (flow) | 0 ns | 3.655 ns, 0.168 ns | ss_100C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | routed | met |
 | flow_violations (flow) | 0 | 0 | routing, antenna, DRC, slew, capacitance, fanout | routed | met |
 | core class A (core.class_a_ua) | 280 to 500 uA | 312 to 475 uA | | schematic | met |
-| core current at -4 dBm | 0.7 mA | 0.695 mA | ff_1v98_85C | schematic | met |
+| core current at -4 dBm | 0.7 mA | 0.696 mA | ff_1v98_85C | schematic | met |
 | core gain flatness | 3 % | 6.99 % | ss_1v62_m20C | schematic | missed |
 | C_X (with the drawn wiring) | 16 fF | 48.7 fF | ff_1v98_85C | schematic and wiring | missed |
 | g_X | 60 uS | 304 uS | ff_1v98_85C | schematic and wiring | missed |
@@ -73,8 +73,9 @@ from the real-number model, which it compares with the transistors.
 | Ib, corners | 3 to 5 uA | 1.83 to 5.57 uA | ss, ff | schematic | missed |
 | Ib, 5 samples | 3 to 5 uA | 2.88 to 4.73 uA | tt (low end missed) | schematic | missed |
 | F at ff | 2.4 | 0.92 | ff_1v98_85C | schematic and wiring | missed |
-| saturation margin at ss | 50 mV | -81.9 mV | ss_1v62_m20C | schematic | missed |
-| core error through the law | 0.3 dB | 0.60 dB | ss_1v62_m20C | schematic and wiring | missed |
+| saturation margin at ss | 50 mV | -84.8 mV | ss_1v62_m20C | schematic | missed |
+| core error through the law | 0.3 dB | 0.186 dB | ss_1v62_m20C | schematic and wiring | met |
+| rf_step, DET at 10 ps against 2.5 ps | 0.5 step | 0.352 step | tt | extracted | met |
 | ramp step U | 0.952 to 1.192 mV | 0.973 to 1.165 mV | ss, ff | schematic | met |
 | segment ratios, corners | 0.5 % | 0.41 % | ff_1v98_85C | schematic | met |
 | segment ratios, 5 samples | 0.5 % | 1.65 % | tt sample 5 | schematic | missed |
@@ -86,45 +87,49 @@ from the real-number model, which it compares with the transistors.
 | tmux R_on and off leakage | 5 kohm, 1 nA | 1.37 kohm, 0.20 nA | ss, ff | schematic | met |
 | comp_recovery, code_repeat | 187.5 ns, 1 | 32.6 ns, 0 | ss, every corner | extracted | met |
 | reset_residual (top, forced runs) | 0.1 U | 0.087 U | ss_1v62_m20C | extracted | met |
-| pedestal, corners and samples | 2 to 18 mV | 13.7 to 48.3 mV | ss, ff | extracted | missed |
+| pedestal, corners and samples | 2 to 18 mV | 14.0 to 49.3 mV | ss, ff | extracted | missed |
 | planted faults | caught | core_tail_gate by core_class_a_max, ramp_seg_line by ramp_ratio, logic_gate_overlap by logic_bench, layout_missing_via1 by LVS | | | met |
 
 The drawn core (`signoff run signoff/rms_core.toml` in the same run) ended SIGNOFF PASS: DRC clean
 in Magic and KLayout, LVS matched, input_cap 10.4 fF worst, and its planted layout fault caught.
 
 Each block's shortest bench also ran once, outside CI, at the four crossings of the ranges (`make
-crossings`, recorded in `doc/crossings.md`, on the same blocks as the commit named above). The
-comparator, the mux and the start-up held every row there. The ramp step left its range at both
-passives crossings (1.202 and 0.938 mV), and the core missed its budgets as at the signed-off
-corners. At ff devices with high resistors and capacitors the ramp's reset residual read 0.140 U,
-and the core drew 0.705 mA at -4 dBm against 0.7 mA, because its standard-pfet DC source rises to
-488 uA there. These cases are listed in `signoff/pending`.
+crossings`, recorded in `doc/crossings.md`, with the same blocks and benches as the commit named
+above). The comparator, the mux and the start-up held every row there. The ramp step left its range
+at both passives crossings (1.202 and 0.938 mV), and the core missed its node-X budgets as at the
+signed-off corners but held its error through the law within 0.19 dB. At ff devices with high
+resistors and capacitors the ramp's reset residual read 0.140 U, and the core drew 0.705 mA at -4
+dBm against 0.7 mA, because its standard-pfet DC source rises to 488 uA there. These cases are
+listed in `signoff/pending`.
 
 The channel reads the eleven powers from -24 to -4 dBm in 2 dB steps within the accuracy row at the
 three corners and in the five fixed-seed mismatch samples at tt, and the first code comes 5.89 us
-after TM. The rectifier's mirrors now run at 4/7, which doubles k to 1.0 to 1.1 V/V in the core
-bench, and a fixed sink takes part of the doubled quiescent lift back out of DET, so the no-RF code
-stays in the ramp's first segment. The pedestal still spreads with the pair's quiescent current
-(about 14 mV at ss to 48 mV at ff), and the core's own budgets at node X (C_X, g_X, F, flatness,
-saturation margin, Ib) are missed as before (failure notes). The supply ripple moves the code by 2
-LSB at tt and ss. DET's gain follows the supply through the PMOS cascode gate at X and the pair's
-replica feeds, and comp2's body effect couples 3 mV of each 50 mV step onto RAMP. Three attempts are
-recorded in the failure notes, and the best of them, which referred the cascode gate to ground, met
-the row at tt but not at ss and cost the core's gain. Every open item is listed with its figure in
-`signoff/pending`.
+after TM. The worst reading is -24 dBm at ff, 0.87 dB low, because it lies only two codes above the
+no-RF code there and code 45 spans 2.2 dB. Every run of the core alone integrates the tone at a 10
+ps step with reltol 1e-4, which rf_step holds against a quarter of that step. The whole-channel RF
+runs use 40 ps and are calibrated by core runs at the same 40 ps (failure notes). The rectifier's
+mirrors run at 4/7, which doubles k to 1.0 to 1.2 V/V in the core bench, and a fixed sink takes part
+of the doubled quiescent lift back out of DET, so the no-RF code stays in the ramp's first segment.
+The pedestal still spreads with the pair's quiescent current (about 14 mV at ss to 49 mV at ff), and
+the core's own budgets at node X (C_X, g_X, F, flatness, saturation margin, Ib) are missed as before
+(failure notes). The supply ripple moves the code by 2 LSB at tt and ss. DET's gain follows the
+supply through the PMOS cascode gate at X and the pair's replica feeds, and comp2's body effect
+couples 3 mV of each 50 mV step onto RAMP. Three attempts are recorded in the failure notes, and the
+best of them, which referred the cascode gate to ground, met the row at tt but not at ss and cost
+the core's gain. Every open item is listed with its figure in `signoff/pending`.
 
-The real-number model (`model/`) runs the real `rtl/rms_ctrl.sv` in Icarus around the analog
-blocks' equations, with its parameters fitted in CI from block runs at the same corner, and reads
-within 1 LSB of the transistor converter at five powers. Its records (`make records`, in
-`doc/records.md`) give the full transfer at the three corners, the three-reading calibration over
-100 mismatch samples (median of the samples' worst errors 0.39 dB, one sample 1.56 dB low at
--24 dBm) and a code histogram with no missing code. The self-checking logic bench runs
-the same model, with an ideal converter's parameters, around the RTL and around Yosys's mapping.
-The logic synchronises OBS and FORCE
-and gates the mux break-before-make. It is routed by OpenROAD (`make flow`), whose netlist gives
-the sleep row the logic's leakage and the test-current row its Liberty current. The production
-tool `python3 -m cal` and the datasheet (`doc/datasheet.rst`) describe how a test floor reads
-codes as dBm.
+The real-number model (`model/`) runs the real `rtl/rms_ctrl.sv` in Icarus around the analog blocks'
+equations, with its parameters fitted in CI from block runs at the same corner, and reads within 1
+LSB of the transistor converter at five powers. Its records (`make records`, in `doc/records.md`)
+give the full transfer at the three corners, the three-reading calibration over 100 mismatch samples
+(median of the samples' worst errors 0.39 dB, the worst 0.94 dB low at -24 dBm) and a code histogram
+with no missing code. At ff the model reads -22 dBm 1.09 dB low, where its no-RF and -20 dBm codes
+lie a code above the transistor converter's. The self-checking logic bench runs the same model, with
+an ideal converter's parameters, around the RTL and around Yosys's mapping. The logic synchronises
+OBS and FORCE and gates the mux break-before-make. It is routed by OpenROAD (`make flow`), whose
+netlist gives the sleep row the logic's leakage and the test-current row its Liberty current. The
+production tool `python3 -m cal` and the datasheet (`doc/datasheet.rst`) describe how a test floor
+reads codes as dBm.
 
 Earlier runs reported much larger errors (2.1 dB at tt, a reset residual of 2900 U, 16.8 uA asleep).
 Those figures came from two ngspice options of the benches, latent-device bypass and output

@@ -56,7 +56,7 @@ table gives each parameter with the run that makes it and its value in the run o
 
 | Parameter | Block run | tt |
 |---|---|---|
-| det_vp, det_k, det_c, det_q | rig.core_det with no RF and at -24, -19, -14, -9 and -4 dBm, least squares weighted by the code step | 118.1 mV, 1.512, 81.8 mV, 1.82 /V² |
+| det_vp, det_k, det_c, det_q | rig.core_det with no RF and at -24, -19, -14, -9 and -4 dBm, least squares weighted by the code step | 118.4 mV, 1.355, 69.2 mV, 0.236 /V² |
 | vr0 | rig.core_det with no RF | 89.45 mV |
 | ramp_u, ramp_ratio1 to 4 | conv_ramp ramp deck by gear, VIN at 0.85 V | 1.0696 mV, 1.9999, 1.9998, 1.9995, 1.9960 |
 | ramp_release, ramp_tau | the same run | -2.84 mV, 22.67 ns |
@@ -72,20 +72,19 @@ The logic's own current is in neither supply figure.
 
 The model bench fits the parameters, converts the core's DET at five powers through the transistor
 converter (forced conversions through ATEST) and runs the model at the same powers. The table gives
-the run `signoff sim signoff/rms_monitor.toml model --corner tt` (extracted core, schematic
-converter, RMS_WORKERS=2), which took 1 minute 52 seconds and 3 minutes 19 seconds of CPU.
+its run at tt in the whole sign-off run named in the README (extracted core, schematic converter),
+which took 4 minutes 45 seconds beside the other benches.
 
 | Power | DET (V) | Model code | Transistor code |
 |---|---|---|---|
-| -24 dBm | 0.12171 | 34 | 33 |
-| -19 dBm | 0.12892 | 41 | 40 |
-| -14 dBm | 0.15061 | 61 | 61 |
-| -9 dBm | 0.20181 | 83 | 83 |
-| -4 dBm | 0.30604 | 102 | 102 |
+| -24 dBm | 0.12217 | 34 | 34 |
+| -19 dBm | 0.13023 | 41 | 41 |
+| -14 dBm | 0.15134 | 62 | 62 |
+| -9 dBm | 0.20351 | 83 | 84 |
+| -4 dBm | 0.30888 | 102 | 102 |
 
-err_lsb is 1 against the model_agreement limit of 1.5 LSB. The row runs at tt alone, so the sign-off
-runs this bench at tt alone. The two low codes differ by about the 0.6 mV by which the forced
-conversions (trapezoidal, 1 ns step) start their ramp below the gear-integrated ramp run.
+err_lsb is 1 against the model_agreement limit of 1.5 LSB, at -9 dBm, where the model reads one
+code below the transistors. The row runs at tt alone, so the sign-off runs this bench at tt alone.
 
 ## 3 Commands
 
@@ -100,10 +99,10 @@ The records are made by `make records`, outside CI, in three steps:
    `doc/records/*.csv`. It exits non-zero on a missing code, a corner or sample without a
    calibration, or fewer parameter sets than samples asked for.
 
-The corner runs of step 1 took 5 minutes 24 seconds on two cores. Step 2 then ran all 100 samples
-as `signoff sim model/records.toml model_samples --samples 100 -j 6`, which took about 27 minutes
-on six cores, and step 3 wrote the records below from those 100 parameter sets, after the model
-fix of the failure note "Model: a negative offset held CMP high through the first reset".
+The records below come from `make records JOBS=6`, which ran steps 1 and 2 with `-j 6` and took
+55 minutes in all on six cores, while two more cores ran `make crossings`. Step 3 wrote them from
+the 100 parameter sets of step 2 and the three of step 1. The core runs behind the DET law
+integrate the tone at a 10 ps maximum step with reltol 1e-4, which the row rf_step holds.
 
 ## 4 Transfer
 
@@ -112,16 +111,19 @@ read from -30 to +2 dBm in 0.5 dB steps (`transfer.csv`). The table gives the re
 
 | Corner | Codes, no RF, -20, -4 dBm | Worst error at the 11 powers, -24 to -4 dBm | Worst error, whole range | Worst DET fit residual |
 |---|---|---|---|---|
-| tt | 30, 39, 102 | 0.35 dB | 1.74 dB at -28 dBm | 0.93 mV |
-| ss_1v62_m20C | 14, 22, 102 | 0.93 dB at -24 dBm | 1.89 dB at -28 dBm | 4.87 mV at -1 dBm |
-| ff_1v98_85C | 44, 49, 98 | 0.36 dB | 2.05 dB at -25 dBm | 1.05 mV |
+| tt | 30, 39, 102 | 0.35 dB at -24 dBm | 1.79 dB at -28.5 dBm | 0.90 mV |
+| ss_1v62_m20C | 15, 23, 102 | 0.34 dB at -10 dBm | 2.63 dB at -26.5 dBm | 3.64 mV at -1 dBm |
+| ff_1v98_85C | 44, 50, 98 | 1.09 dB at -22 dBm | 2.41 dB at -25.5 dBm | 0.68 mV |
 
-Between those powers the 0.5 dB steps read up to 0.65 dB low at tt and 1.03 dB low at ff, both at
--23 dBm, where a code boundary falls. At ss, -24 dBm lies only four codes above the no-RF code, and -24 to -23 dBm all read code 18,
-which sets the 0.93 dB. Below -24 dBm every corner reads within a few codes of its no-RF code, so
-one code spans 0.5 to 2 dB there, and at ff -30 to -28 dBm read the no-RF code itself and have no
-reading. Above -4 dBm the readings fall low, by 1.45 to 1.85 dB at +2 dBm, where the core's gain loss
-with level (q) grows and the law cannot follow it.
+At ff the model reads -22 dBm 1.09 dB low, over the specification's 1 dB. Codes 46 and 47 each
+span 1.5 dB there, because -24 dBm lies only two codes above the no-RF code, and in the 0.5 dB
+steps -23.5 dBm reads 1.38 dB low. The model is compared with the transistors at tt alone, and its
+ff codes at no RF and -20 dBm may differ by a code from those of the transistor converter (the
+accuracy rows). Between the 11 powers the 0.5 dB steps read within 0.36 dB at tt and 0.83 dB at
+ss. Below -24 dBm every corner reads within a few codes of its no-RF code, so one code spans up
+to 3.5 dB there, and -30 to -29.5 dBm at ss and -30 to -29 dBm at ff read the no-RF code itself and
+have no reading. Above -4 dBm the readings fall low, by 1.05 to 1.82 dB at +2 dBm, where the core's
+gain loss with level (q) grows and the law cannot follow it.
 
 ## 5 Calibration over mismatch
 
@@ -133,22 +135,21 @@ results.
 |---|---|
 | samples with parameters | 100 of 100 |
 | samples with no calibration | 0 |
-| worst error | 1.56 dB, sample 48 at -24 dBm |
+| worst error | 0.94 dB, sample 38 at -24 dBm |
 | median of the samples' worst errors | 0.39 dB |
-| samples over 1 dB | 1 (sample 48) |
+| samples over 1 dB | 0 |
 | comparator offset at 0.09 V over the samples | -12.2 to 13.7 mV, sigma 5.0 mV |
 | ramp ratio 1 over the samples | 1.955 to 2.034 |
 
-Sample 48 reads -24 dBm 1.56 dB low, and its -22 dBm 0.50 dB low, with every power from -20 dBm
-up within 0.16 dB.
+Sample 38 reads -24 dBm 0.94 dB low, and every power from -22 dBm up within 0.16 dB.
 
 ## 6 Histogram
 
 The tap amplitude of the tt parameter set is stepped once a conversion, linearly from the amplitude
-of -30 dBm to that of +2 dBm, over 6000 conversions (`histogram.csv`). Codes 31 to 117 are hit and
+of -30 dBm to that of +2 dBm, over 6000 conversions (`histogram.csv`). Codes 31 to 118 are hit and
 none is missing between them. Code 30 is the no-RF code, so the range starts one code above it, and
 +2 dBm does not reach full scale at tt. The hits of the four codes above each segment start, over
-those of the four below, are 1.86, 1.89, 1.97 and 2.30 at codes 64, 80, 96 and 112. They are not
+those of the four below, are 1.86, 1.90, 1.98 and 2.25 at codes 64, 80, 96 and 112. They are not
 exactly 2 because DET is not linear in the amplitude.
 
 ## 7 Not run
