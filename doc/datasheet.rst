@@ -153,8 +153,8 @@ cells on the same supply.
 
 Every figure in sections 4.1 to 4.4 comes from the whole run of ``signoff run`` on
 ``signoff/rms_monitor.toml`` and ``signoff/rms_core.toml`` made by ``.ci/run`` on a clean clone
-of commit "Real-number model of the channel with its bench against the transistor converter,
-model records, and a planted ramp fault", which took 27 minutes 23 seconds. The model's records
+of commit "Datasheet, README and model notes from the whole run with the core's RF runs at
+10 ps", which took 25 minutes 6 seconds. The model's records
 of section 4.5 come from a separate run named there. The View column gives the netlist that was
 simulated:
 
@@ -972,8 +972,9 @@ applied power).
      - -1.049
 
 At the low end one code spans up to 1.5 dB, because -24 dBm lies only two to four codes above the
-no-RF code. At ff codes 46 and 47 each span 1.5 dB, so the model reads -22 dBm, one of the 11
-powers at which the specification's row is judged, 1.09 dB low, and -23.5 dBm 1.38 dB low. The
+no-RF code. At ff codes 46 and 47 each cover more than 1 dB of tap power, so the model reads
+-22 dBm, one of the 11 powers at which the specification's row is judged, 1.09 dB low, and
+-23.5 dBm 1.38 dB low. The
 model is compared with the transistors at tt alone, and the specification's accuracy figures are
 the transistor converter's of section 4.1. From -30 to -29 dBm the ff code equals the no-RF code
 and has no reading. Above -4 dBm the readings fall low, because the core loses gain with level and

@@ -40,8 +40,8 @@ Yosys's mapped netlist.
 The table below gives each row of the specification, and the project's own rows on the core and
 the converter, with the worst figure over the corners that the row names. Every figure comes from
 the whole run of `signoff run signoff/rms_monitor.toml` made by `.ci/run` on a clean clone of commit
-"Real-number model of the channel with its bench against the transistor converter, model records,
-and a planted ramp fault", on 8 cores, which took 27 minutes 23 seconds. The channel rows simulate
+"Datasheet, README and model notes from the whole run with the core's RF runs at 10 ps", on 8 cores,
+with an empty HOME, which took 25 minutes 6 seconds and ended SIGNOFF OPEN. The channel rows simulate
 the extracted core (Magic, C only) with the schematic converter, although the sign-off's table
 labels them schematic. The core, loops and converter block rows run on the blocks' schematics, and
 the core benches add the drawn wiring of X and RFIN from the extraction. Only model_agreement comes
@@ -161,28 +161,30 @@ The commands below build and check the IP.
 
 ## 4 CPU time of the RF runs
 
-The table below gives the ngspice time of the RF runs of the whole run named above, read from each
-run's own log. Each bench ran one ngspice process at a time. Every run uses KLU and a 40 ps step while the tone is on, skips no device, and
-simulates the core's merged extraction.
+The table below gives the time of the RF runs of the whole run named above. The whole-channel
+times are ngspice's own, read from each run's log, and the core runs' are wall times from their
+file times. Each bench ran one ngspice process at a time. Every run uses KLU, skips no device and
+simulates the core's merged extraction. The whole-channel runs take a 40 ps step while the tone is
+on, and the runs of the core alone 10 ps with reltol 1e-4.
 
 | Run | Simulated | Time per us | Time |
 |---|---|---|---|
-| top, whole channel through one RF conversion (5 runs) | 6.02 us | 43.3 to 54.8 s | 261 to 330 s |
-| ripple, clean run, stopped at the trip (3 corners) | 3.27 to 3.85 us | 49.9 to 52.9 s | 173 to 194 s |
-| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.45 to 4.04 us | 49.3 to 55.4 s | 175 to 223 s |
-| idd, whole channel at -4 dBm (tt) | 6 us | | about 6 min, from the file times |
-| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 4.8 to 5.9 s | 91 to 112 s |
+| top, whole channel through one RF conversion (5 runs) | 6.02 us | 40.1 to 48.6 s | 241 to 292 s |
+| ripple, clean run, stopped at the trip (3 corners) | 3.27 to 3.85 us | 40.6 to 42.3 s | 136 to 163 s |
+| ripple, rippled runs, stopped 6 clocks after the trip (12 runs) | 3.45 to 4.04 us | 43.3 to 52.2 s | 154 to 206 s |
+| idd, whole channel at -4 dBm (tt) | 6 us | | 305 s, from the file times |
+| top forced conversions, RF off, 1 ns step (5 runs) | 18.95 us | 4.1 to 5.4 s | 78 to 102 s |
+| core alone at 10 ps and reltol 1e-4 (acc, core_rf, model, rfstep, 163 runs) | 0.3 us | | 10 to 23 s |
+| core alone at 40 ps, calibrating top (15 runs) | 0.3 us | | 3.5 to 5.5 s |
+| core alone at 2.5 ps (rfstep, 6 runs) | 0.3 us | | 50 to 66 s |
+| acc forced conversions, RF off, 1 ns step (16 runs) | 31.88 us | 4.0 to 5.1 s | 127 to 163 s |
 
-Every RF run stays within its 6 minutes, the longest at 330 s. The spec step of
-`signoff/rms_monitor.toml` took 1490 s, and the whole `.ci/run` took 27 minutes 23 seconds (user
-time 174 minutes). The same RF runs took 23 to 35 % less time per microsecond in the run before
-the model and flow benches were added (19 minutes 52 seconds in all), so the longer times come from
-the busier machine, not from the circuit, and the margin to the 30 minutes of CI is small. A second
-`.ci/run` on a clean clone of commit "Logic bench runs around the real-number model with an ideal
-converter's parameters" gave the same figures in every row, took 23 minutes 54 seconds, and its
-longest RF run took 290 s. The
-earlier run of 56 minutes had up to 18 ngspice processes on the 8 cores and a comparator bench that
-swept 1500 DC points, and its bypass saved only 12 % (failure notes).
+Every RF run stays within its 6 minutes, the longest at 292 s. The spec step of
+`signoff/rms_monitor.toml` took 1459 s, its planted faults 26 s, and the whole `.ci/run` took 25
+minutes 6 seconds (user time 182 minutes). The settled-DET runs of the core bench are a bench of
+their own (core_rf), so the core's mismatch samples and its planted fault, whose rows need only
+node X, skip them. The earlier run of 56 minutes had up to 18 ngspice processes on the 8 cores and a
+comparator bench that swept 1500 DC points, and its bypass saved only 12 % (failure notes).
 
 ## 5 Layout
 

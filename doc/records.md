@@ -116,8 +116,8 @@ read from -30 to +2 dBm in 0.5 dB steps (`transfer.csv`). The table gives the re
 | ff_1v98_85C | 44, 50, 98 | 1.09 dB at -22 dBm | 2.41 dB at -25.5 dBm | 0.68 mV |
 
 At ff the model reads -22 dBm 1.09 dB low, over the specification's 1 dB. Codes 46 and 47 each
-span 1.5 dB there, because -24 dBm lies only two codes above the no-RF code, and in the 0.5 dB
-steps -23.5 dBm reads 1.38 dB low. The model is compared with the transistors at tt alone, and its
+cover more than 1 dB of tap power there, because -24 dBm lies only two codes above the no-RF code,
+and in the 0.5 dB steps -23.5 dBm reads 1.38 dB low. The model is compared with the transistors at tt alone, and its
 ff codes at no RF and -20 dBm may differ by a code from those of the transistor converter (the
 accuracy rows). Between the 11 powers the 0.5 dB steps read within 0.36 dB at tt and 0.83 dB at
 ss. Below -24 dBm every corner reads within a few codes of its no-RF code, so one code spans up

@@ -39,3 +39,12 @@ The whole-monitor RF runs (top, ripple, idd) stay at 40 ps, because one conversi
 about 5 minutes there and a 30 ps step stopped at a clock edge. The top bench calibrates its
 reading with forced codes of core runs at the same 40 ps and reltol, so the step's error falls on
 the calibration as on the reading. The ripple bench compares runs at the same settings.
+
+## CPU
+
+A 10 ps core run takes about four times as long as one at 40 ps. The first whole `.ci/run` with
+the finer step took 36 minutes 23 seconds: the core bench's twelve settled-DET runs also ran in its
+five mismatch samples and three times over in its planted fault (362 s on two cores), and rf_step
+was started last. The settled-DET runs became a bench of their own (core_rf, at the corners of its
+rows), rf_step moved to the core's rows, and the next whole run took 25 minutes 6 seconds with the
+same figures in every row.
