@@ -185,8 +185,9 @@ def forced_codes(conditions, name, levels):
     return forced_run(conditions, name, levels)[1]
 
 
-def calibration_dets(conditions, powers=CALIBRATION, settings=CORE_RF):
-    """Settled DET of the core with no RF (None) and at each calibration power."""
+def calibration_dets(conditions, settings, powers=CALIBRATION):
+    """Settled DET of the core with no RF (None) and at each calibration power, at the RF settings
+    of the runs that the calibration will read."""
     return dict(zip(powers, (row["det_mean"] for row in each(lambda p: core_det(conditions, p, settings), powers))))
 
 

@@ -16,7 +16,7 @@ def calibrate(conditions):
     The first two show the second conversion (repeat, comparator recovery from a full
     ramp, reset residual), and the last three calibrate. The core runs share the whole run's
     RF step, so the step's error in DET falls on the calibration as on the reading."""
-    dets = calibration_dets(conditions, settings=MONITOR_RF)
+    dets = calibration_dets(conditions, MONITOR_RF)
     zero, low, high = CALIBRATION
     table, codes = forced_run(conditions, "forced", [dets[high], dets[high], dets[zero], dets[low]])
     law = law_from_codes({high: codes[0], zero: codes[2], low: codes[3]})
